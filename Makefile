@@ -1,0 +1,49 @@
+# lipclk build
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := xschem/xschemrc
+BUILD := build
+
+BLOCKS := refin dcell vcdl dff pfd lockwin cp lf combiner
+SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/spice/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists rtl loop test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when several runs start together without these settings
+# a block netlist carries its children, so any schematic change remakes them all
+$(BUILD)/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)/spice) $<
+	@test -s $@
+
+rtl: $(BUILD)/rtl/lipclk_ctrl.vvp
+
+# ngspice's d_cosim loads this through ivlng
+$(BUILD)/rtl/lipclk_ctrl.vvp: rtl/lipclk_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s lipclk_ctrl -o $@ $<
+
+loop: all
+	signoff sim signoff/lipclk.toml loop --corner tt
+
+# only SIGNOFF PASS is signed off; OPEN passes CI while every failure is on signoff/pending
+test: all
+	python3 -m pytest -q tests
+	$(MAKE) -s -C tb ctrl ctrl_reset
+	@mkdir -p $(BUILD)
+	@status=0; signoff run signoff/lipclk.toml 2>&1 | tee $(BUILD)/signoff.log || status=$$?; \
+	  echo; echo "signoff/pending:"; cat signoff/pending; \
+	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && [ $$status -eq 0 ]
+
+clean:
+	rm -rf $(BUILD)

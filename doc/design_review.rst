@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Status says what that bench shows today. Findings 1 to 14 come from the first review and R1 to R3 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The lock-window flag was sticky. The first comparison after arming is far outside the window, so wide latched and clk_ready never rose, at cold lock or after a wake.
+     - blocks lock
+     - wide is recomputed at every comparison and passes a two-flop synchroniser in the controller.
+     - lockwin bench (leads of 0, 50 and 400 ps, both signs, alternating); controller bench; clk_ready in the tt loop run.
+     - open
+   * - 2
+     - The pull-up dead time of the dynamic cell added up along a non-inverting line until taps stopped toggling.
+     - blocks lock
+     - Every stage inverts, so each output period is one pull-down plus one pull-up. Dead time at most 30% of P at slow, P/N within 0.7 to 1.5.
+     - vcdl bench at all corners (N, P, dead time, tap high times); loop output_frequency rows.
+     - open
+   * - 3
+     - A duty stretch in refin could not cover the mismatch of the summed fall-minus-rise.
+     - blocks period deviation
+     - Superseded by finding 2. There is no stretch.
+     - period bench, 16 samples at tt.
+     - open
+   * - 4
+     - The charge a source delivers after its switch opens set a static offset of hundreds of ps.
+     - blocks phase error
+     - The Vctrl replica only biases. Short-L sources are sized for equal after-opening charge on both sides.
+     - cp bench at three vctrl points and all corners (offset_ps); loop phase_error at every corner.
+     - open
+   * - 5
+     - The phase error budget used a middle reset pulse and left 1 ps of margin at slow.
+     - degrades phase error
+     - Reset pulse 120 to 200 ps at every corner, DC mismatch within 6%.
+     - pfd bench (reset_pulse_ps); cp bench (mismatch_pct).
+     - open
+   * - 6
+     - The model took pump currents as single numbers and missed the transistor cold lock by 1.15 to 2.1 times.
+     - blocks model agreement
+     - Pump currents and delay enter the model as curves in Vctrl.
+     - model agreement at tt; a model test with the current curve doubled.
+     - model not built
+   * - 7
+     - Vctrl drooped downward in a long sleep at fast and woke into a harmonic lock.
+     - breaks duty-cycled use
+     - The preset PMOS is the largest leak onto Vctrl, so the drift is upward at every corner. lockwin flags a wrong mid-line tap.
+     - cp bench leak_pa at all corners; model record with sleeps up to 10 ms; a fast loop run with Vctrl lowered at wake.
+     - open
+   * - 8
+     - A stopped reference left the loop stuck or harmonically locked with clk_ready high.
+     - serious
+     - sleep clears pump_en, pfd_en, run and clk_ready without a clock. The reference must run while sleep is low. Four wide samples drop clk_ready.
+     - loop runs at fast with 1, 2 and 4 missing reference edges and with the reference stopped after sleep (make targets).
+     - not built
+   * - 9
+     - run changed while the reference was low, giving a runt at sleep entry and a short first phase at wake.
+     - degrades
+     - run and pump_en change on the rising edge. refin makes no edge for a change of run while ref is high.
+     - loop bench prints the narrowest line_in pulse around wake; idle bench first low phase.
+     - open
+   * - 10
+     - The active power table left out the clock buffer and the bias branches.
+     - degrades active power
+     - active_power_mw is the vdda current of lipclk_core alone. The clock buffer is on its own supply and printed beside it.
+     - tt loop run (active_power_mw, clkbuf_power_mw).
+     - open
+   * - 11
+     - CI time was close to its limit, with planted faults on the longest bench.
+     - degrades
+     - No maximum step in the loop deck, short measuring windows, faults aimed at short benches.
+     - the CI run's wall time and the loop's accepted points.
+     - open
+   * - 12
+     - The controller's clocking current in sleep was reported as leakage.
+     - minor
+     - The controller gates its clock in sleep except for its synchronisers.
+     - the flow's power report in the sleep state.
+     - not built
+   * - 13
+     - The drawn line had no configuration for DRC and LVS.
+     - minor
+     - vcdl gets a configuration of kind analog when its layout starts.
+     - signoff run on that configuration.
+     - not built
+   * - 14
+     - A vbp reset driven from the stage output would hold the stage.
+     - blocks lock
+     - The reset is driven from a local inverse of the stage input.
+     - vcdl and idle benches.
+     - open
+   * - R1
+     - Power-up with sleep high skipped the preset, so run rose with Vctrl at 0 V and the line passed no edges.
+     - blocks lock
+     - A preset-done flag, cleared only by power-on reset and set after four completed preset cycles. A wake with it clear runs the preset first.
+     - controller bench cases: sleep high at power-up, sleep raised during the first preset.
+     - open
+   * - R2
+     - The harmonic check sampled the middle tap on its own edge, so a 55% reference blocked clk_ready and a 2T lock could pass.
+     - blocks lock
+     - At the t0 rising edge t5 must be low and t6 high, which rejects 2T and 3T with over a stage delay of margin.
+     - lockwin bench at T, 2T and 3T with 45% and 55% reference duty.
+     - open
+   * - R3
+     - Static phase error is a matching budget, yet was only simulated without mismatch.
+     - degrades phase error
+     - The period bench reports the static phase error of each of its 16 mismatch samples, with mismatch in every block.
+     - period bench, phase_error_mismatch row.
+     - open

@@ -1,0 +1,133 @@
+`timescale 1ns / 1ps
+
+// This wake-up controller of the lipclk DLL runs on the reference clock.
+// After power-on reset it presets the loop filter for four cycles, starts the
+// line and the pump on the next rising edge and arms the detector on the
+// falling edge after that. It then counts eight quiet lock-window samples
+// before raising clk_ready. A sleep request stops everything at once, and
+// every wake repeats the start without the preset once a preset has completed.
+module lipclk_ctrl (
+    input  logic clk,
+    input  logic por_n,
+    input  logic sleep,
+    input  logic wide,
+    output logic preset,
+    output logic run,
+    output logic pump_en,
+    output logic pfd_en,
+    output logic clk_ready
+);
+
+    localparam int PRESET_CYCLES = 4;
+    localparam int SKIP_SAMPLES  = 2;
+    localparam int QUIET_SAMPLES = 8;
+    localparam int WIDE_SAMPLES  = 4;
+
+    // Power-on reset synchroniser
+    logic [1:0] reset_sync;
+    logic       rst_n;
+
+    always_ff @(posedge clk or negedge por_n)
+        if (!por_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_n = reset_sync[1];
+
+    // Sleep synchroniser. Sleep (and power-on reset) sets it at once, so the
+    // stop needs no clock, and it releases two rising edges after sleep falls.
+    logic [1:0] sleep_sync;
+    logic       sleep_set;
+    logic       stop_n;
+
+    assign sleep_set = sleep | ~por_n;
+
+    always_ff @(posedge clk or posedge sleep_set)
+        if (sleep_set) sleep_sync <= 2'b11;
+        else           sleep_sync <= {sleep_sync[0], 1'b0};
+
+    assign stop_n = rst_n & ~sleep_sync[1];
+
+    // Lock-window synchroniser, falling edge
+    logic [1:0] wide_sync;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) wide_sync <= 2'b00;
+        else        wide_sync <= {wide_sync[0], wide};
+
+    // Start sequence, rising edge. The flops leave reset only on a rising
+    // edge of stop_n, and the state is idle while it is low, so the release
+    // is safe.
+    logic       preset_done;
+    logic       active;
+    logic [1:0] preset_count;
+    logic       preset_last;
+
+    assign preset_last = preset && preset_count == 2'(PRESET_CYCLES - 1);
+
+    always_ff @(posedge clk or negedge stop_n)
+        if (!stop_n) begin
+            preset       <= 1'b0;
+            active       <= 1'b0;
+            preset_count <= '0;
+        end else if (!preset && !active) begin
+            if (preset_done) active <= 1'b1;
+            else             preset <= 1'b1;
+        end else if (preset) begin
+            preset_count <= preset_count + 2'd1;
+            if (preset_last) begin
+                preset <= 1'b0;
+                active <= 1'b1;
+            end
+        end
+
+    // Cleared by power-on reset alone, so a sleep during the first preset
+    // leaves it clear and the next wake presets again
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)           preset_done <= 1'b0;
+        else if (preset_last) preset_done <= 1'b1;
+
+    assign run     = active;
+    assign pump_en = active;
+
+    // Detector enable, falling edge
+    always_ff @(negedge clk or negedge stop_n)
+        if (!stop_n) pfd_en <= 1'b0;
+        else         pfd_en <= active;
+
+    // Lock qualification, one sample per falling edge while armed
+    logic [1:0] skip_count;
+    logic [2:0] sample_count;
+    logic       wide_sample;
+
+    assign wide_sample = wide_sync[1];
+
+    always_ff @(negedge clk or negedge stop_n)
+        if (!stop_n) begin
+            skip_count   <= '0;
+            sample_count <= '0;
+            clk_ready    <= 1'b0;
+        end else if (pfd_en) begin
+            if (skip_count != 2'(SKIP_SAMPLES)) begin
+                skip_count <= skip_count + 2'd1;
+            end else if (!clk_ready) begin
+                if (wide_sample) begin
+                    sample_count <= '0;
+                end else if (sample_count == 3'(QUIET_SAMPLES - 1)) begin
+                    sample_count <= '0;
+                    clk_ready    <= 1'b1;
+                end else begin
+                    sample_count <= sample_count + 3'd1;
+                end
+            end else begin
+                if (!wide_sample) begin
+                    sample_count <= '0;
+                end else if (sample_count == 3'(WIDE_SAMPLES - 1)) begin
+                    sample_count <= '0;
+                    clk_ready    <= 1'b0;
+                end else begin
+                    sample_count <= sample_count + 3'd1;
+                end
+            end
+        end
+
+endmodule

@@ -1,0 +1,246 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of lipclk_ctrl
+module ctrl_tb;
+
+    localparam real PERIOD = 10.0;
+
+    logic clk = 1'b0;
+    logic clk_on = 1'b1;
+    logic por_n;
+    logic sleep = 1'b0;
+    logic wide = 1'b0;
+    logic preset, run, pump_en, pfd_en, clk_ready;
+
+    real phases[5] = '{0.5, 2.5, 5.0, 7.5, 9.5};
+
+    int passed = 0;
+    int failed = 0;
+
+    lipclk_ctrl dut (
+        .clk(clk), .por_n(por_n), .sleep(sleep), .wide(wide),
+        .preset(preset), .run(run), .pump_en(pump_en), .pfd_en(pfd_en),
+        .clk_ready(clk_ready)
+    );
+
+    always begin
+        #(PERIOD / 2);
+        if (clk_on) clk = ~clk;
+    end
+
+    // Checks
+
+    function automatic void check(input bit condition, input string what);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("FAIL at %0t: %s (preset %b run %b pump_en %b pfd_en %b clk_ready %b)",
+                     $time, what, preset, run, pump_en, pfd_en, clk_ready);
+        end
+    endfunction
+
+    task automatic expect_outputs(input logic p, input logic r, input logic e, input logic k,
+                                  input string what);
+        check(preset === p && run === r && pump_en === r && pfd_en === e && clk_ready === k, what);
+    endtask
+
+    task automatic rise(input int count = 1);
+        repeat (count) @(posedge clk);
+        #1;
+    endtask
+
+    task automatic fall(input int count = 1);
+        repeat (count) @(negedge clk);
+        #1;
+    endtask
+
+    // Edge discipline: preset, run and pump_en move on the rising edge, pfd_en
+    // and clk_ready on the falling edge, apart from the clear by sleep or reset
+    realtime last_rise = -1.0;
+    realtime last_fall = -1.0;
+
+    always @(posedge clk) last_rise = $realtime;
+    always @(negedge clk) last_fall = $realtime;
+
+    always @(preset or run or pump_en)
+        if ($realtime != last_rise && sleep !== 1'b1 && por_n !== 1'b0)
+            check(1'b0, "preset, run or pump_en moved away from a rising edge");
+
+    always @(pfd_en or clk_ready)
+        if ($realtime != last_fall && sleep !== 1'b1 && por_n !== 1'b0)
+            check(1'b0, "pfd_en or clk_ready moved away from a falling edge");
+
+    // Sequences
+
+    // Cold start from power-on reset released 3 ns after a rising edge
+    task automatic cold_start();
+        por_n = 1'b0;
+        sleep = 1'b0;
+        rise(3);
+        expect_outputs(0, 0, 0, 0, "quiet in power-on reset");
+        #2 por_n = 1'b1;
+        rise(2);
+        expect_outputs(0, 0, 0, 0, "nothing before both synchronisers release");
+        for (int cycle = 0; cycle < 4; cycle++) begin
+            rise();
+            expect_outputs(1, 0, 0, 0, $sformatf("preset in cycle %0d", cycle + 1));
+        end
+        rise();
+        expect_outputs(0, 1, 0, 0, "preset drops as run and pump_en rise");
+        fall();
+        expect_outputs(0, 1, 1, 0, "pfd_en on the falling edge after run");
+    endtask
+
+    // With pfd_en just risen and wide low, clk_ready rises on the tenth falling
+    // edge: two skipped samples and eight quiet ones.
+    task automatic expect_ready_after_arming(input string what);
+        fall(9);
+        check(clk_ready === 1'b0, {what, ": clk_ready low after nine falling edges"});
+        fall();
+        check(clk_ready === 1'b1, {what, ": clk_ready high on the tenth falling edge"});
+    endtask
+
+    // Wake with sleep dropped at the given phase; run rises on the third
+    // rising edge, after the two synchroniser stages.
+    task automatic wake(input real phase, input bit with_preset);
+        @(posedge clk);
+        #(phase) sleep = 1'b0;
+        rise(2);
+        expect_outputs(0, 0, 0, 0, "wake: nothing before the synchroniser releases");
+        if (with_preset) begin
+            for (int cycle = 0; cycle < 4; cycle++) begin
+                rise();
+                expect_outputs(1, 0, 0, 0, $sformatf("wake: preset in cycle %0d", cycle + 1));
+            end
+        end
+        rise();
+        expect_outputs(0, 1, 0, 0, "wake: run and pump_en on the third rising edge");
+        fall();
+        expect_outputs(0, 1, 1, 0, "wake: pfd_en on the next falling edge");
+    endtask
+
+    // Sleep raised at the given phase after a rising edge clears every output
+    // within a picosecond, and the reference then stops for 200 ns.
+    task automatic sleep_at(input real phase);
+        @(posedge clk);
+        #(phase) sleep = 1'b1;
+        #0.001;
+        expect_outputs(0, 0, 0, 0, $sformatf("sleep at %.1f ns clears at once", phase));
+        clk_on = 1'b0;
+        #200;
+        expect_outputs(0, 0, 0, 0, "outputs stay low with the reference stopped");
+        clk_on = 1'b1;
+        rise(5);
+        expect_outputs(0, 0, 0, 0, "outputs stay low in sleep");
+    endtask
+
+    // Lock qualification: wide high for twenty samples, then quiet. The
+    // synchroniser delays each sample by two falling edges.
+    task automatic wide_then_quiet();
+        @(posedge clk) #1 wide = 1'b1;
+        fall(20);
+        check(clk_ready === 1'b0, "clk_ready low while wide is high");
+        @(posedge clk) #1 wide = 1'b0;
+        fall(9);
+        check(clk_ready === 1'b0, "clk_ready low after seven quiet samples");
+        fall();
+        check(clk_ready === 1'b1, "clk_ready high after eight quiet samples");
+    endtask
+
+    // Three wide samples keep clk_ready and four drop it
+    task automatic wide_drops_ready();
+        @(posedge clk) #1 wide = 1'b1;
+        fall(3);
+        @(posedge clk) #1 wide = 1'b0;
+        fall(8);
+        check(clk_ready === 1'b1, "three wide samples keep clk_ready");
+        @(posedge clk) #1 wide = 1'b1;
+        fall(5);
+        check(clk_ready === 1'b1, "clk_ready held after three of four wide samples");
+        fall();
+        check(clk_ready === 1'b0, "four wide samples drop clk_ready");
+    endtask
+
+    // The count starts again, and one wide sample in it restarts it
+    task automatic interrupted_count();
+        @(posedge clk) #1 wide = 1'b0;
+        fall(5);
+        @(posedge clk) #1 wide = 1'b1;
+        fall();
+        @(posedge clk) #1 wide = 1'b0;
+        fall(9);
+        check(clk_ready === 1'b0, "low after seven quiet samples following a wide one");
+        fall();
+        check(clk_ready === 1'b1, "high after eight quiet samples following a wide one");
+    endtask
+
+    initial begin
+        $timeformat(-9, 3, " ns", 0);
+
+        $display("cold start");
+        cold_start();
+        expect_ready_after_arming("cold start");
+
+        $display("lock qualification");
+        wide_then_quiet();
+        wide_drops_ready();
+        interrupted_count();
+
+        $display("sleep and wake at several phases");
+        foreach (phases[i]) begin
+            sleep_at(phases[i]);
+            wake(phases[(i + 2) % 5], 1'b0);
+            expect_ready_after_arming($sformatf("wake %0d", i + 1));
+        end
+
+        $display("sleep during lock qualification");
+        sleep_at(3.0);
+        wake(6.0, 1'b0);
+        fall(4);
+        sleep_at(1.0);
+        wake(4.0, 1'b0);
+        expect_ready_after_arming("wake after an interrupted count");
+
+        $display("sleep high at power-up");
+        por_n = 1'b0;
+        sleep = 1'b1;
+        rise(3);
+        #3 por_n = 1'b1;
+        rise(20);
+        expect_outputs(0, 0, 0, 0, "asleep after power-on reset");
+        wake(4.0, 1'b1);
+        expect_ready_after_arming("first wake after power-up in sleep");
+        sleep_at(2.0);
+        wake(2.0, 1'b0);
+        expect_ready_after_arming("second wake after power-up in sleep");
+
+        $display("sleep during the first preset");
+        por_n = 1'b0;
+        sleep = 1'b0;
+        rise(3);
+        #3 por_n = 1'b1;
+        rise(4);
+        expect_outputs(1, 0, 0, 0, "second preset cycle");
+        #3 sleep = 1'b1;
+        #0.001;
+        expect_outputs(0, 0, 0, 0, "sleep cuts the preset at once");
+        rise(10);
+        wake(5.0, 1'b1);
+        expect_ready_after_arming("wake after an interrupted preset");
+        sleep_at(8.0);
+        wake(1.0, 1'b0);
+        expect_ready_after_arming("wake after the completed preset");
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $display("failures = %0d", failed);
+        if (failed != 0) $fatal(1, "controller testbench failed");
+        $finish;
+    end
+
+    initial begin
+        #100000;
+        $fatal(1, "controller testbench timed out");
+    end
+
+endmodule
