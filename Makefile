@@ -11,11 +11,14 @@ BLOCKS := refin dcell vcdl dff pfd lockwin cp lf combiner
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl loop test clean
+.PHONY: all setup netlists rtl loop test clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
+
+setup:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # xschem exits 1 with no netlist when several runs start together without these settings
 # a block netlist carries its children, so any schematic change remakes them all

@@ -62,7 +62,7 @@ xld6 d6b vddl 0 gate_in
 
 .control
 set num_threads=1
-save v(xline.t0) v(xline.t8) v(vdda) v(line_in)
+save v(xline.t0) v(xline.t8) v(vdda) v(line_in) i(vline) i(vin)
 
 setplot const
 let vdd_v = 0
@@ -88,6 +88,7 @@ let low_short = 0
 let fall_long = 0
 let rise_long = 0
 let low_long = 0
+let sleep_a = 0
 
 op
 let vdd_v = v(vdda)
@@ -179,6 +180,11 @@ let rise_long = drise
 let low_long = dlow
 meas tran glitch_wake max v(line_in) from=20.0353u to=20.0398u
 
+* sleep supply of refin and vcdl, 10 us after run fell, averaged over the next 10 us
+meas tran iline_sleep avg i(vline) from=10.03u to=20.03u
+meas tran iin_sleep avg i(vin) from=10.03u to=20.03u
+let sleep_a = -(iline_sleep + iin_sleep)
+
 let vctrl_v = vtry
 let steady_fall_ns = fall_steady*1e9
 let steady_rise_ns = rise_steady*1e9
@@ -202,6 +208,7 @@ if abs(shift_rise) > abs(shift_fall)
   let restart_shift_ps = shift_rise
 end
 let first_low_ns = low_long*1e9
+let sleep_ua = sleep_a*1e6
 
 * run changes while ref is high, so line_in must stay low in these windows
 let line_in_glitch_v = glitch_wake
@@ -223,5 +230,6 @@ echo "idle_shift_ps = $&idle_shift_ps"
 echo "restart_shift_ps = $&restart_shift_ps"
 echo "first_low_ns = $&first_low_ns"
 echo "line_in_glitch_v = $&line_in_glitch_v"
+echo "sleep_ua = $&sleep_ua"
 .endc
 .end

@@ -3,7 +3,7 @@
 .include $ROOT/spice/lipclk_core.spice
 
 * vctrl0 is near the tt lock point of the line, so the loop settles within a few tens of cycles
-.param vctrl0=0.8 tstart=22n tend=800n
+.param vctrl0=0.82 tstart=22n tend=500n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

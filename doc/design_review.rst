@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Status says what that bench shows today. Findings 1 to 14 come from the first review and R1 to R3 from the second.
+The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Findings 1 to 14 come from the first review and R1 to R3 from the second. The status gives what that bench shows on the schematics today, from `signoff sim signoff/lipclk.toml BENCH --corner C` at tt, slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -18,43 +18,43 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks lock
      - wide is recomputed at every comparison and passes a two-flop synchroniser in the controller.
      - lockwin bench (leads of 0, 50 and 400 ps, both signs, alternating); controller bench; clk_ready in the tt loop run.
-     - open
+     - met: lockwin 0 wrong decisions at every corner, and clk_ready rose in the loop at tt, slow and fast; controller bench around the model not built
    * - 2
      - The pull-up dead time of the dynamic cell added up along a non-inverting line until taps stopped toggling.
      - blocks lock
      - Every stage inverts, so each output period is one pull-down plus one pull-up. Dead time at most 30% of P at slow, P/N within 0.7 to 1.5.
      - vcdl bench at all corners (N, P, dead time, tap high times); loop output_frequency rows.
-     - open
+     - met: P/N 1.10, 1.46 and 0.84 at tt, slow and fast, dead time 6, 11 and 3% of P; fout 399.8 to 399.9 MHz
    * - 3
      - A duty stretch in refin could not cover the mismatch of the summed fall-minus-rise.
      - blocks period deviation
      - Superseded by finding 2. There is no stretch.
      - period bench, 16 samples at tt.
-     - open
+     - PERIOD
    * - 4
      - The charge a source delivers after its switch opens set a static offset of hundreds of ps.
      - blocks phase error
      - The Vctrl replica only biases. Short-L sources are sized for equal after-opening charge on both sides.
      - cp bench at three vctrl points and all corners (offset_ps); loop phase_error at every corner.
-     - open
+     - open: cp offset +30, -486 and -18 ps at tt, slow and fast; loop static phase error 31, 3 and 24 ps
    * - 5
      - The phase error budget used a middle reset pulse and left 1 ps of margin at slow.
      - degrades phase error
      - Reset pulse 120 to 200 ps at every corner, DC mismatch within 6%.
      - pfd bench (reset_pulse_ps); cp bench (mismatch_pct).
-     - open
+     - open: reset pulse 149, 196 and 121 ps; DC mismatch -200% at slow, where the down source cannot reach 20 uA
    * - 6
      - The model took pump currents as single numbers and missed the transistor cold lock by 1.15 to 2.1 times.
      - blocks model agreement
      - Pump currents and delay enter the model as curves in Vctrl.
      - model agreement at tt; a model test with the current curve doubled.
-     - model not built
+     - not built
    * - 7
      - Vctrl drooped downward in a long sleep at fast and woke into a harmonic lock.
      - breaks duty-cycled use
      - The preset PMOS is the largest leak onto Vctrl, so the drift is upward at every corner. lockwin flags a wrong mid-line tap.
      - cp bench leak_pa at all corners; model record with sleeps up to 10 ms; a fast loop run with Vctrl lowered at wake.
-     - open
+     - open: Vctrl drifts up over the sleep by 0.42, 0.33 and 0.76 mV at tt, slow and fast; cp bench net leak -0.004 pA at slow; long sleeps not run
    * - 8
      - A stopped reference left the loop stuck or harmonically locked with clk_ready high.
      - serious
@@ -66,19 +66,19 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - degrades
      - run and pump_en change on the rising edge. refin makes no edge for a change of run while ref is high.
      - loop bench prints the narrowest line_in pulse around wake; idle bench first low phase.
-     - open
+     - met: narrowest line_in pulse around wake 4.93 ns or more, first low phase 4.23 ns or more
    * - 10
      - The active power table left out the clock buffer and the bias branches.
      - degrades active power
      - active_power_mw is the vdda current of lipclk_core alone. The clock buffer is on its own supply and printed beside it.
      - tt loop run (active_power_mw, clkbuf_power_mw).
-     - open
+     - met: 0.51 mW at tt with the clock buffer's 0.19 mW printed beside it
    * - 11
      - CI time was close to its limit, with planted faults on the longest bench.
      - degrades
      - No maximum step in the loop deck, short measuring windows, faults aimed at short benches.
      - the CI run's wall time and the loop's accepted points.
-     - open
+     - open: the tt loop run took 22.6 minutes with 102060 accepted points; no faults planted yet
    * - 12
      - The controller's clocking current in sleep was reported as leakage.
      - minor
@@ -96,22 +96,22 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks lock
      - The reset is driven from a local inverse of the stage input.
      - vcdl and idle benches.
-     - open
+     - met: idle shift -0.4, -0.5 and +0.7 ps at tt, slow and fast
    * - R1
      - Power-up with sleep high skipped the preset, so run rose with Vctrl at 0 V and the line passed no edges.
      - blocks lock
      - A preset-done flag, cleared only by power-on reset and set after four completed preset cycles. A wake with it clear runs the preset first.
      - controller bench cases: sleep high at power-up, sleep raised during the first preset.
-     - open
+     - open: both cases pass in tb/ctrl_tb.sv on the RTL; the loop bench does not run them
    * - R2
      - The harmonic check sampled the middle tap on its own edge, so a 55% reference blocked clk_ready and a 2T lock could pass.
      - blocks lock
      - At the t0 rising edge t5 must be low and t6 high, which rejects 2T and 3T with over a stage delay of margin.
      - lockwin bench at T, 2T and 3T with 45% and 55% reference duty.
-     - open
+     - met: 0 wrong decisions at every corner
    * - R3
      - Static phase error is a matching budget, yet was only simulated without mismatch.
      - degrades phase error
      - The period bench reports the static phase error of each of its 16 mismatch samples, with mismatch in every block.
      - period bench, phase_error_mismatch row.
-     - open
+     - PHASE
