@@ -30,7 +30,7 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks period deviation
      - Superseded by finding 2. There is no stretch.
      - period bench, 16 samples at tt.
-     - PERIOD
+     - open: on the schematic line 4 of 16 samples exceed 200 ps (31.7 to 247.6 ps, sigma 62.7 ps); the extracted line is not built
    * - 4
      - The charge a source delivers after its switch opens set a static offset of hundreds of ps.
      - blocks phase error
@@ -114,4 +114,4 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - degrades phase error
      - The period bench reports the static phase error of each of its 16 mismatch samples, with mismatch in every block.
      - period bench, phase_error_mismatch row.
-     - PHASE
+     - met: 1.2 to 31.8 ps over the 16 samples at tt
