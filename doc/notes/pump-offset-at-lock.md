@@ -29,3 +29,5 @@ We tried an NMOS clamp from us to vbp (gate upb) and from ds to vbn (gate dnb), 
 An NMOS diode in series with the up clamp, meant to stop the node just short of cut-off, held us at 1.41 V because of body effect, and the up source kept 1.2 uA flowing. Halving the sources' W and L (PMOS W 2 L 0.25 um, NMOS W 1.4 L 0.25 um) kept the DC match but gave -105 ps at the 10 uA point at tt.
 
 The pump is therefore unchanged. A clamp needs more room between vbp and vbpc than a PMOS threshold of 1.0 V leaves at 1.8 V, so the up bias (source and cascode sizes, and the vbpc diode) has to be reworked first.
+
+The sign-off run of the cp bench also notes that one of its operating points converged only through ngspice's transient fallback, so a node may start unsettled. The figures above have not been checked against a run that starts from a settled state.
