@@ -78,7 +78,7 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - degrades
      - No maximum step in the loop deck, short measuring windows, faults aimed at short benches.
      - the CI run's wall time and the loop's accepted points.
-     - open: the tt loop run took 22.6 minutes with 102060 accepted points; no faults planted yet
+     - open: the tt loop run took 22.6 minutes with 102060 accepted points, and a whole run of .ci/run 29 minutes on 8 cores; no faults planted yet
    * - 12
      - The controller's clocking current in sleep was reported as leakage.
      - minor

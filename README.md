@@ -45,7 +45,7 @@ make setup loop
 
 It installs the Python packages that the measures and tests use, netlists the schematics, builds the controller for ngspice's d_cosim and runs the loop bench at tt, which takes about 23 minutes on one core.
 
-Run the tests (measurement code, controller benches, then sign-off over all corners):
+Run the tests (measurement code, controller benches, then sign-off over all corners and the mismatch run, about 30 minutes on 8 cores):
 
 ```
 make test
