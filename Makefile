@@ -9,9 +9,10 @@ BUILD := build
 
 BLOCKS := refin dcell vcdl dff pfd lockwin cp lf combiner
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
+LONG_RUNS := long-crossing long-gap4 long-gap50 long-refstop long-harmonic
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl loop test clean
+.PHONY: all setup netlists rtl loop test clean crossings long $(LONG_RUNS)
 
 all: netlists rtl
 
@@ -47,6 +48,34 @@ test: all
 	@status=0; signoff run signoff/lipclk.toml 2>&1 | tee $(BUILD)/signoff.log || status=$$?; \
 	  echo; echo "signoff/pending:"; cat signoff/pending; \
 	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && [ $$status -eq 0 ]
+
+# Sweeps outside CI; their results are recorded in doc/crossings.md and doc/long-runs.md
+crossings: all
+	python3 benches/crossings.py --jobs 4
+
+SWEEP = signoff sim benches/sweeps.toml
+
+long: $(LONG_RUNS)
+
+long-crossing: all
+	@mkdir -p $(BUILD)/long
+	$(SWEEP) loop --corner fast_low_supply -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+
+long-gap4: all
+	@mkdir -p $(BUILD)/long
+	$(SWEEP) gap --corner slow -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+
+long-gap50: all
+	@mkdir -p $(BUILD)/long
+	$(SWEEP) gap --corner slow --at gap=50 --at repor=1 --at tend=2600n -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+
+long-refstop: all
+	@mkdir -p $(BUILD)/long
+	$(SWEEP) loop --corner fast --at tref_off=0 -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+
+long-harmonic: all
+	@mkdir -p $(BUILD)/long
+	$(SWEEP) loop --corner fast --at vdrop=0.3 --at tend=22300n -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
 
 clean:
 	rm -rf $(BUILD)

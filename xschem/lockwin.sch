@@ -13,7 +13,7 @@ C {opin.sym} -500 -100 0 0 {name=p6 lab=wide}
 C {iopin.sym} -500 -60 0 0 {name=p7 lab=vdda}
 C {iopin.sym} -500 -20 0 0 {name=p8 lab=vssa}
 T {input buffers, equal loads on ref and fb} 0 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M1 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l1 lab=ref}
 C {lab_pin.sym} 320 30 0 1 {name=l2 lab=refb}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=vdda}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l6 lab=refb}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vssa}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vssa}
 T {one gate load on the tap} 640 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M3 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l9 lab=refb}
 C {lab_pin.sym} 920 30 0 1 {name=l10 lab=refi}
 C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=vdda}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=refi}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vssa}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vssa}
 T {drives the flops and the delay} 1240 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M5 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l17 lab=refi}
 C {lab_pin.sym} 1520 30 0 1 {name=l18 lab=refx}
 C {lab_pin.sym} 1520 -30 0 1 {name=l19 lab=vdda}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l22 lab=refx}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=vssa}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vssa}
 T {sampled data, inverted} 1840 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M7 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l25 lab=fb}
 C {lab_pin.sym} 2120 30 0 1 {name=l26 lab=fbb}
 C {lab_pin.sym} 2120 -30 0 1 {name=l27 lab=vdda}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l30 lab=fbb}
 C {lab_pin.sym} 2420 30 0 1 {name=l31 lab=vssa}
 C {lab_pin.sym} 2420 0 0 1 {name=l32 lab=vssa}
 T {one gate load on the tap} 2440 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=M9 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2680 0 0 0 {name=l33 lab=fbb}
 C {lab_pin.sym} 2720 30 0 1 {name=l34 lab=fbi}
 C {lab_pin.sym} 2720 -30 0 1 {name=l35 lab=vdda}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l38 lab=fbi}
 C {lab_pin.sym} 20 250 0 1 {name=l39 lab=vssa}
 C {lab_pin.sym} 20 220 0 1 {name=l40 lab=vssa}
 T {drives the flops and the delay} 40 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 220 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 220 0 0 {name=M11 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 220 0 0 {name=l41 lab=fbi}
 C {lab_pin.sym} 320 250 0 1 {name=l42 lab=fbx}
 C {lab_pin.sym} 320 190 0 1 {name=l43 lab=vdda}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 620 190 0 1 {name=l46 lab=fbx}
 C {lab_pin.sym} 620 250 0 1 {name=l47 lab=vssa}
 C {lab_pin.sym} 620 220 0 1 {name=l48 lab=vssa}
 T {sampled data, inverted} 640 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=M13 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 220 0 0 {name=l49 lab=fbi}
 C {lab_pin.sym} 920 250 0 1 {name=l50 lab=fbdummy0}
 C {lab_pin.sym} 920 190 0 1 {name=l51 lab=vdda}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1220 190 0 1 {name=l54 lab=fbdummy0}
 C {lab_pin.sym} 1220 250 0 1 {name=l55 lab=vssa}
 C {lab_pin.sym} 1220 220 0 1 {name=l56 lab=vssa}
 T {dummy, fb sees the clock loads of ref} 1240 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 220 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 220 0 0 {name=M15 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 220 0 0 {name=l57 lab=fbi}
 C {lab_pin.sym} 1520 250 0 1 {name=l58 lab=fbdummy1}
 C {lab_pin.sym} 1520 190 0 1 {name=l59 lab=vdda}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 1280 880 0 1 {name=l115 lab=bad5b}
 C {lab_pin.sym} 1180 820 0 1 {name=l116 lab=vdda}
 C {lab_pin.sym} 1220 940 0 1 {name=l117 lab=vssa}
 T {m5 must be low} 1140 960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 880 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 880 0 0 {name=M25 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 880 0 0 {name=l118 lab=m6}
 C {lab_pin.sym} 1520 910 0 1 {name=l119 lab=m6x}
 C {lab_pin.sym} 1520 850 0 1 {name=l120 lab=vdda}
@@ -214,20 +214,20 @@ C {lab_pin.sym} 2420 850 0 1 {name=l134 lab=vssa}
 C {lab_pin.sym} 2420 910 0 1 {name=l135 lab=vssa}
 C {lab_pin.sym} 2420 880 0 1 {name=l136 lab=vssa}
 T {dummy, m5 sees the load of m6} 2440 920 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=M28 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=M28 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2680 880 0 0 {name=l137 lab=m5}
 C {lab_pin.sym} 2720 910 0 1 {name=l138 lab=vdda}
 C {lab_pin.sym} 2720 850 0 1 {name=l139 lab=vdda}
 C {lab_pin.sym} 2720 880 0 1 {name=l140 lab=vdda}
 T {dummy, m5 sees the load of m6} 2740 920 0 0 0.15 0.15 {}
 T {wide = OR of the four flags} 0 1100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=M29 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1100 0 0 {name=l141 lab=late}
 C {lab_pin.sym} 320 1130 0 1 {name=l142 lab=o1_s}
 C {lab_pin.sym} 320 1070 0 1 {name=l143 lab=vdda}
 C {lab_pin.sym} 320 1100 0 1 {name=l144 lab=vdda}
 T {minimum logic} 340 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M30 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M30 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1100 0 0 {name=l145 lab=early}
 C {lab_pin.sym} 620 1130 0 1 {name=l146 lab=o1}
 C {lab_pin.sym} 620 1070 0 1 {name=l147 lab=o1_s}
@@ -245,13 +245,13 @@ C {lab_pin.sym} 1220 1070 0 1 {name=l154 lab=o1}
 C {lab_pin.sym} 1220 1130 0 1 {name=l155 lab=vssa}
 C {lab_pin.sym} 1220 1100 0 1 {name=l156 lab=vssa}
 T {minimum logic} 1240 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=M33 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1100 0 0 {name=l157 lab=bad5}
 C {lab_pin.sym} 1520 1130 0 1 {name=l158 lab=o2_s}
 C {lab_pin.sym} 1520 1070 0 1 {name=l159 lab=vdda}
 C {lab_pin.sym} 1520 1100 0 1 {name=l160 lab=vdda}
 T {minimum logic} 1540 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=M34 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1100 0 0 {name=M34 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1100 0 0 {name=l161 lab=bad6}
 C {lab_pin.sym} 1820 1130 0 1 {name=l162 lab=o2}
 C {lab_pin.sym} 1820 1070 0 1 {name=l163 lab=o2_s}
@@ -269,13 +269,13 @@ C {lab_pin.sym} 2420 1070 0 1 {name=l170 lab=o2}
 C {lab_pin.sym} 2420 1130 0 1 {name=l171 lab=vssa}
 C {lab_pin.sym} 2420 1100 0 1 {name=l172 lab=vssa}
 T {minimum logic} 2440 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 1100 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1100 0 0 {name=M37 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2680 1100 0 0 {name=l173 lab=o1}
 C {lab_pin.sym} 2720 1130 0 1 {name=l174 lab=wide}
 C {lab_pin.sym} 2720 1070 0 1 {name=l175 lab=vdda}
 C {lab_pin.sym} 2720 1100 0 1 {name=l176 lab=vdda}
 T {drives the controller wire} 2740 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M38 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M38 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1320 0 0 {name=l177 lab=o2}
 C {lab_pin.sym} 20 1350 0 1 {name=l178 lab=wide}
 C {lab_pin.sym} 20 1290 0 1 {name=l179 lab=vdda}
@@ -293,3 +293,4 @@ C {lab_pin.sym} 620 1290 0 1 {name=l186 lab=o3_s}
 C {lab_pin.sym} 620 1350 0 1 {name=l187 lab=vssa}
 C {lab_pin.sym} 620 1320 0 1 {name=l188 lab=vssa}
 T {drives the controller wire} 640 1360 0 0 0.15 0.15 {}
+T {Every PMOS at L 0.18 um, which leaks 1.4 nA/um off at fast against 57 nA/um at 0.15 um} 0 -200 0 0 0.25 0.25 {}
