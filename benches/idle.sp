@@ -1,8 +1,9 @@
 vcdl idle testbench: first edges after the line is stopped for 10 ns and for 20 us
-* The reference stops low during the idle time, which the line cannot see
-* because refin holds line_in low while run is low.
+* The 20 us stop runs twice: with the reference stopped and vctrl held stiff, for the delays,
+* and with the reference running and vctrl left on the filter, for the sleep current and the
+* vctrl step.
 
-.param tw=10n stop=1
+.param tw=10n stop=1 refrun=0 rfilt=1
 
 vline vdda 0 {vdd}
 vin vddi 0 {vdd}
@@ -10,11 +11,13 @@ vload vddl 0 {vdd}
 vdig vddd 0 {vddd}
 
 * reference through 50 ohm, 100 ps edges: four periods, idle for tw, then three periods
-vref refsrc 0 pwl(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0 14.95n 0 15.05n {vdd}
+vref refsrc refgap pwl(0 0 4.95n 0 5.05n {vdd} 9.95n {vdd} 10.05n 0 14.95n 0 15.05n {vdd}
 + 19.95n {vdd} 20.05n 0 24.95n 0 25.05n {vdd} 29.95n {vdd} 30.05n 0 34.95n 0 35.05n {vdd}
 + 39.95n {vdd} 40.05n 0 {tw+34.95n} 0 {tw+35.05n} {vdd} {tw+39.95n} {vdd} {tw+40.05n} 0
 + {tw+44.95n} 0 {tw+45.05n} {vdd} {tw+49.95n} {vdd} {tw+50.05n} 0 {tw+54.95n} 0 {tw+55.05n} {vdd}
 + {tw+59.95n} {vdd} {tw+60.05n} 0)
+* refrun=1 fills the idle time with reference periods
+vrefgap refgap 0 pulse(0 {refrun*vdd} 44.95n 100p 100p 4.9n 10n {tw/10n - 1})
 rref refsrc ref 50
 
 * run from the controller, through a kit buffer, 0.3 ns after the reference's rising edge
@@ -22,11 +25,10 @@ rref refsrc ref 50
 vrunq runq 0 pwl(0 {vddd} 35.25n {vddd} 35.35n {vddd-stop*vddd} {tw+35.25n} {vddd-stop*vddd} {tw+35.35n} {vddd})
 xrunbuf runq 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
 
-* vctrl is held stiff here. In the loop it sits on the filter with no DC path, so the kicks
-* from the stages cannot move its mean between running and sleeping the way a source
-* resistor would let them.
+* vctrl is held stiff for the delays. With rfilt=1e15 it sits on the filter alone, as in the
+* loop during sleep, and the operating point still starts it at the source's value.
 vctl vset 0 0.9
-rctl vset vctrl 1
+rctl vset vctrl {rfilt}
 cfilt vctrl 0 2p
 
 xref ref run line_in vddi 0 refin
@@ -62,7 +64,7 @@ xld6 d6b vddl 0 gate_in
 
 .control
 set num_threads=1
-save v(xline.t0) v(xline.t8) v(vdda) v(line_in) i(vline) i(vin)
+save v(xline.t0) v(xline.t8) v(vdda) v(line_in) v(vctrl) i(vline) i(vin)
 
 setplot const
 let vdd_v = 0
@@ -89,6 +91,14 @@ let fall_long = 0
 let rise_long = 0
 let low_long = 0
 let sleep_a = 0
+let sleep_stopped_a = 0
+let vctrl_run = 0
+let vctrl_sleep = 0
+let vctrl_sleep_end = 0
+let vctrl_back = 0
+let glitch_running = 0
+let sleep_line_in = 0
+let glitch_long = 0
 
 op
 let vdd_v = v(vdda)
@@ -179,11 +189,35 @@ let fall_long = dfall
 let rise_long = drise
 let low_long = dlow
 meas tran glitch_wake max v(line_in) from=20.0353u to=20.0398u
+let glitch_long = glitch_wake
 
 * sleep supply of refin and vcdl, 10 us after run fell, averaged over the next 10 us
 meas tran iline_sleep avg i(vline) from=10.03u to=20.03u
 meas tran iin_sleep avg i(vin) from=10.03u to=20.03u
+let sleep_stopped_a = -(iline_sleep + iin_sleep)
+
+* 20 us idle again, the reference running through it and vctrl on the filter alone
+alterparam refrun=1
+alterparam rfilt=1e15
+reset
+option trtol=1
+alter vctl dc = $&vtry
+tran 10p 20.07u 0 500p
+meas tran iline_sleep avg i(vline) from=10.03u to=20.03u
+meas tran iin_sleep avg i(vin) from=10.03u to=20.03u
 let sleep_a = -(iline_sleep + iin_sleep)
+meas tran vrun avg v(vctrl) from=25.3n to=35.3n
+meas tran vsleep avg v(vctrl) from=0.335u to=1.035u
+meas tran vsleepend avg v(vctrl) from=19.3353u to=20.0353u
+meas tran vback avg v(vctrl) from=20.0453u to=20.0553u
+let vctrl_run = vrun
+let vctrl_sleep = vsleep
+let vctrl_sleep_end = vsleepend
+let vctrl_back = vback
+meas tran mwake max v(line_in) from=20.0353u to=20.0398u
+meas tran msleep max v(line_in) from=40n to=20.03u
+let glitch_running = mwake
+let sleep_line_in = msleep
 
 let vctrl_v = vtry
 let steady_fall_ns = fall_steady*1e9
@@ -209,14 +243,22 @@ if abs(shift_rise) > abs(shift_fall)
 end
 let first_low_ns = low_long*1e9
 let sleep_ua = sleep_a*1e6
+let sleep_stopped_ua = sleep_stopped_a*1e6
+let sleep_line_in_v = sleep_line_in
+let vctrl_step_mv = (vctrl_sleep - vctrl_run)*1e3
+let vctrl_drift_mv = (vctrl_sleep_end - vctrl_sleep)*1e3
+let vctrl_return_mv = (vctrl_back - vctrl_sleep_end)*1e3
 
 * run changes while ref is high, so line_in must stay low in these windows
-let line_in_glitch_v = glitch_wake
+let line_in_glitch_v = glitch_long
 if glitch_stop > line_in_glitch_v
   let line_in_glitch_v = glitch_stop
 end
 if glitch_start > line_in_glitch_v
   let line_in_glitch_v = glitch_start
+end
+if glitch_running > line_in_glitch_v
+  let line_in_glitch_v = glitch_running
 end
 
 echo "vctrl_v = $&vctrl_v"
@@ -231,5 +273,10 @@ echo "restart_shift_ps = $&restart_shift_ps"
 echo "first_low_ns = $&first_low_ns"
 echo "line_in_glitch_v = $&line_in_glitch_v"
 echo "sleep_ua = $&sleep_ua"
+echo "sleep_stopped_ua = $&sleep_stopped_ua"
+echo "sleep_line_in_v = $&sleep_line_in_v"
+echo "vctrl_step_mv = $&vctrl_step_mv"
+echo "vctrl_drift_mv = $&vctrl_drift_mv"
+echo "vctrl_return_mv = $&vctrl_return_mv"
 .endc
 .end
