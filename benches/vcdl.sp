@@ -87,6 +87,12 @@ let dplus = 0
 let kd = 0
 let pass = 0
 let dper = 0
+let flo = 0.45
+let fhi = 0
+let ftry = 0
+let fk = 0
+let v10 = 0
+let v90 = 0
 
 op
 let vdd_v = v(vdda)
@@ -272,5 +278,29 @@ echo "kd_ns_per_v = $&kd_ns_per_v"
 echo "line_delay_ns = $&line_delay_ns"
 echo "line_power_uw = $&line_power_uw"
 echo "vtp_v = $&vtp_v"
+
+* lowest vctrl at which the 100 MHz reference still reaches t8 with full swing, bisection
+* between 0.45 V and the lock point to about 8 mV; t8 is judged over the last three periods,
+* and a pass or fail needs no 10 ps step
+let fhi = vlock
+let v10 = 0.1*vdd_v
+let v90 = 0.9*vdd_v
+while fk < 6
+  let ftry = (flo + fhi)/2
+  alter vctl dc = $&ftry
+  tran 100p 80n
+  meas tran top8 max v(xline.t8) from=50n to=80n
+  meas tran bot8 min v(xline.t8) from=50n to=80n
+  if top8 > v90 & bot8 < v10
+    let fhi = ftry
+  else
+    let flo = ftry
+  end
+  let fk = fk + 1
+end
+let vctrl_floor_v = fhi
+let vctrl_floor_margin_v = vlock - fhi
+echo "vctrl_floor_v = $&vctrl_floor_v"
+echo "vctrl_floor_margin_v = $&vctrl_floor_margin_v"
 .endc
 .end
