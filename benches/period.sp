@@ -2,8 +2,9 @@
 
 .include $ROOT/spice/lipclk_core.spice
 
-* vctrl0 is near the tt lock point of the line, so the loop settles within a few tens of cycles
-.param vctrl0=0.82 tstart=22n tend=500n
+* vctrl0 is near the tt lock point of the line, so a mismatch sample settles well before the
+* 12 measured periods that end the run
+.param vctrl0=0.87 tstart=22n tend=300n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
