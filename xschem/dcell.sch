@@ -60,12 +60,12 @@ C {lab_pin.sym} 720 -130 0 1 {name=l32 lab=vbp}
 C {lab_pin.sym} 720 -70 0 1 {name=l33 lab=nb}
 C {lab_pin.sym} 720 -100 0 1 {name=l34 lab=vssa}
 T {Branch gate, on while the input is low} 770 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M8 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M8 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 0 0 0 {name=l35 lab=vctrl}
 C {lab_pin.sym} 720 -30 0 1 {name=l36 lab=nb}
 C {lab_pin.sym} 720 30 0 1 {name=l37 lab=vssa}
 C {lab_pin.sym} 720 0 0 1 {name=l38 lab=vssa}
-T {Branch NMOS at the starving W/L with a quarter of its area; it sits in saturation for the whole low input phase, and its gate charge then steps vctrl at every stop} 770 -20 0 0 0.2 0.2 {}
+T {Branch copy of the starving NMOS, same size and layout} 770 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=M9 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 -300 0 0 {name=l39 lab=inb}
 C {lab_pin.sym} 1320 -270 0 1 {name=l40 lab=vbp}

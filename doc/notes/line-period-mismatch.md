@@ -6,8 +6,49 @@ The period bench at tt with 16 fixed-seed mismatch samples (`signoff sim signoff
 
 ## Cause
 
-A period is one pull-down and one pull-up, so its spread comes from the starving devices of two stages. The budget assumed about 1.5% sigma for each transition, which needs the starving NMOS at 4 um2 (it is W 2, L 2) and the same sigma from the PMOS side through the starving PMOS and the branch diode. Both PMOS are now W 1 and W 0.5 at L 0.15 (doc/notes/line-pmos-length.md), a small fraction of the area the budget needs, so the pull-up carries most of the spread. The sigma of 62.7 ps is more than twice the 27 ps of the budget.
+A period is one pull-down and one pull-up, so its spread comes from the starving devices of two stages and from the tap buffers at both ends. Two parts were far too small.
+
+- The starving PMOS and its diode were W 1 and W 0.5 at L 0.15 (0.15 and 0.075 um2).
+- Every tap buffer started with a minimum inverter (N 0.42/0.15, P 0.84/0.15) on a tap that slews at 0.6 to 1.0 V/ns.
+
+The buffer's share was measured in a hand-run deck (build/probe/mm.sp, tt, kit mismatch on, 30 separate instances of each size driven by one 0.8 V/ns ramp and loaded by the output stage and 15 fF). Delay sigma from the ramp's midpoint to the output stage's midpoint, two seeds:
+
+| Input stage N, P (W/L, um) | Rising input | Falling input |
+|---|---|---|
+| 0.42/0.15, 0.84/0.15 | 49, 68 ps | 23, 31 ps |
+| 0.84/0.15, 1.68/0.15 | 25, 24 ps | 13, 15 ps |
+| 0.84/0.25, 1.68/0.25 | 17 ps | 11 ps |
+| 1.05/0.25, 2.1/0.25 | 14 ps | 10 ps |
+| 1.26/0.25, 2.52/0.25 | 7, 12 ps | 8, 9 ps |
+| 1.68/0.6, 3.36/0.6 | 5, 6 ps | 6, 6 ps |
+
+An output period takes its two edges from different taps, so the minimum buffer alone gives
+about 1.4 times 50 ps, most of the 63 ps seen in the period run.
+
+## Attempts
+
+A 1:1 PMOS pair (W 1.5, L 0.25 each) with a branch NMOS at twice the starving NMOS, and buffer
+input stages at 1.05/0.25 and 2.1/0.25, gave at slow (`signoff sim signoff/lipclk.toml vcdl --corner slow`)
+P/N 1.27 and a dead time of 8.1%, but a line delay of 5.25 ns at vctrl = VDD (limit 5 ns) and a
+line power of 298 uW against 154 uW before. The doubled branch current flows for the whole low
+input phase, and the buffers doubled the tap load.
 
 ## Fix
 
-Not done yet. The PMOS pair needs more area at an overdrive that keeps the dead time and P/N at slow within budget, which means a longer L with a larger W and a lower branch ratio. The same change has to keep the sleep leakage down (doc/notes/line-sleep-leakage.md) and is checked with the period bench again.
+| Device | Old W/L (um) | New W/L (um) |
+|---|---|---|
+| starving PMOS M1 | 1 / 0.15 | 2 / 0.25 |
+| diode M5 | 0.5 / 0.15 | 1 / 0.25 |
+| tap buffer input stage, N and P | 0.42 / 0.15, 0.84 / 0.15 | 0.84 / 0.25, 1.68 / 0.25 |
+
+The diode switch moved to the supply side (line-sleep-leakage.md), which took its channel
+charge off vbp and paid for the larger pair's gate. The pair's area is 3.3 times the old one,
+so its threshold spread is about 1.8 times smaller, and the buffers' is about three times
+smaller.
+
+## Status
+
+The period bench and the vcdl bench under mismatch have not been run with these sizes, so the
+split of the spread between the line and the rest of the core is not measured yet. The period
+bench now starts at vctrl = 0.87 V and ends at 300 ns (it was 0.82 V and 500 ns) to stay near
+3 CPU-minutes a sample. Its nominal run with the new start has not been checked either.

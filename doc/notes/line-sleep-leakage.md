@@ -1,38 +1,42 @@
 # Line and reference buffer: sleep current from short-channel PMOS
 
 ## What failed
-With run low and the reference stopped, benches/idle.sp at fast (ff, 1.98 V, 85 C) gives a supply
+With run low and the reference stopped, benches/idle.sp at fast (ff, 1.98 V, 85 C) gave a supply
 current (sleep_ua) of 2.39 uA for vcdl and refin together (2.25 uA in vcdl, 0.14 uA in refin),
-against an aim of 0.8 uA for the two blocks.
+against 0.8 uA for the two blocks.
 
 ## Cause
-At ff and 85 C an off pfet_01v8 at L = 0.15 um leaks 57 nA per um of width. At L = 0.18 um it
-leaks 1.4 nA per um and at L = 0.25 um 2 pA per um, while its saturation current falls to 92%
-and 62% of the 0.15 um value (single-device operating points at ff, 85 C). Every PMOS that is off
-with the full supply across it in sleep is at L = 0.15 um: the 3 um pull-up switch in each stage
-whose input is high, the diode switch and the vbp reset in every stage, one PMOS in each tap
-buffer stage, and the first inverter, the NOR input buffer and the NOR pull-up in refin. The NAND
-PMOS of each stage, the starving PMOS and the diode are on or have no voltage across them in
-sleep.
+Single-device operating points at ff, 85 C, 1.98 V across the device, W = 1 um:
 
-## Sizes tried
-Lengthening those devices in place did not keep the timing at slow (ss, 1.62 V, -40 C). In
-hand-run vcdl decks the diode switch alone at L = 0.25 um raised the dead time from 11% to 18%
-of P and P/N from 1.46 to 1.57. Its channel charge sits on vbp, which the branch must discharge
-before the pull-up starts. With the switch moved between the supply and the diode, where that
-charge is on a node that stays near VDD, the dead time at slow was 7%. The pull-up switch at
-L = 0.25 um gave P/N of 1.53 to 1.64 at slow, because its threshold rises with L and it turns on
-late on a falling input. At L = 0.18 um (W = 3.3 um) it still leaks about 40 times less.
+| L (um) | pfet off-current | nfet off-current | pfet on-current, share of L 0.15 |
+|---|---|---|---|
+| 0.15 | 52 nA | 0.05 nA | 100% |
+| 0.18 | 2.5 nA | 0.004 nA | 92% |
+| 0.25 | 0.003 nA | 0.005 nA | 61% |
 
-The best set had the pull-up switch at L = 0.18 um, W = 3.3 um, the starving PMOS at W = 1.2 um,
-the diode switch on the supply side at L = 0.25 um, W = 1.5 um, the vbp reset at L = 0.25 um, the
-tap buffer PMOS at L = 0.25 um (W = 0.84 and 2.5 um) and the refin PMOS at L = 0.25 um, 1.5 times
-wider. It gave sleep_ua = 0.006 uA at fast and passed every vcdl row at slow, but at fast the
-first low phase after a 20 us stop was 3.74 ns (limit 4 ns) and the lock search ended at
-9.948 ns (limit 9.98 ns), with P/N at 0.73. Going back to W = 1 um on the starving PMOS only
-raised the first low phase to 3.95 ns. The P/N spread between slow and fast grows with the
-longer switches, so a single sizing did not meet both ends.
+Only the PMOS matter. Every PMOS that is off with the full supply across it in sleep was at
+L = 0.15 um: the 3 um pull-up switch in each stage whose input is high, the diode switch and the
+vbp reset in every stage, one PMOS in each tap buffer stage, and three PMOS in refin.
 
-## Status
-The schematics keep the L = 0.15 um devices and the sleep current above. The sleep_ua figure
-stays in benches/idle.sp.
+## First attempt
+Lengthening those devices in place did not keep the timing. In hand-run vcdl decks the diode
+switch alone at L = 0.25 um, still between the diode and vbp, raised the dead time at slow from
+11% to 18% of P and P/N from 1.46 to 1.57, because its channel charge sits on vbp. A set with the
+pull-up switch at L = 0.18 um, W = 3.3 um, the diode switch on the supply side and the other
+blockers at L = 0.25 um gave 0.006 uA at fast but a first low phase of 3.74 ns at fast.
+
+## Fix
+| Device | Old W/L (um) | New W/L (um) |
+|---|---|---|
+| dcell pull-up switch M2 | 3 / 0.15 | 3.3 / 0.18 |
+| dcell diode switch M6, moved to the supply side | 1 / 0.15 | 1.5 / 0.25 |
+| dcell vbp reset M9 | 0.42 / 0.15 | 0.42 / 0.25 |
+| tap buffer input PMOS | 0.84 / 0.15 | 1.68 / 0.25 |
+| tap buffer output PMOS | 1.68 / 0.15 | 2.5 / 0.25 |
+| refin run PMOS, line_in driver PMOS | 2 / 0.15 | 3 / 0.25 |
+
+With the stage changes in line-period-mismatch.md and line-vctrl-step.md,
+`signoff sim signoff/lipclk.toml idle --corner fast` on the schematics gave sleep_ua = 0.0053 uA
+with the reference running through the stop and sleep_stopped_ua = 0.0059 uA with it stopped.
+The first low phase after a 20 us stop was 5.04 ns in the same run, so the short first phase of
+the first attempt did not come back with the starving PMOS pair resized.
