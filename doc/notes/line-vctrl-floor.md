@@ -14,6 +14,7 @@ From `signoff sim signoff/lipclk.toml vcdl --corner C` on the schematics:
 | Corner | Line | Lock point | Floor | Margin |
 |---|---|---|---|---|
 | fast | sizes in the schematics | 0.866 V | 0.827 V | 0.039 V |
+| tt | sizes in the schematics | 0.876 V | 0.842 V | 0.033 V |
 | tt | branch NMOS W 1, L 1 | 0.909 V | 0.823 V | 0.086 V |
 | slow | branch NMOS W 1, L 1 | 0.961 V | 0.881 V | 0.080 V |
 
