@@ -4,7 +4,7 @@
 
 * vctrl0 is near the tt lock point of the line, so a mismatch sample settles well before the
 * 12 measured periods that end the run
-.param vctrl0=0.87 tstart=22n tend=300n
+.param vctrl0=0.87 tstart=22n tend=300n tstep=1n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -30,7 +30,7 @@ cload clk_buf 0 100f
 .ic v(xcore.vctrl)={vctrl0}
 
 .save v(clk_buf) v(xcore.d0b) v(xcore.d8b) v(xcore.vctrl) v(wide)
-.tran 10p {tend}
+.tran {tstep} {tend}
 
 .control
 run
