@@ -11,9 +11,9 @@ BLOCKS := refin dcell vcdl dff pfd lockwin cp lf combiner
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl loop test clean
+.PHONY: all setup netlists rtl layout layout-png loop test clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -35,6 +35,17 @@ rtl: $(BUILD)/rtl/lipclk_ctrl.vvp
 $(BUILD)/rtl/lipclk_ctrl.vvp: rtl/lipclk_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s lipclk_ctrl -o $@ $<
+
+layout: $(BUILD)/layout/vcdl.gds
+
+# Magic runs in its build folder, where the kit's generators leave their files
+$(BUILD)/layout/vcdl.gds: layout/vcdl.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/vcdl.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@
 
 loop: all
 	signoff sim signoff/lipclk.toml loop --corner tt

@@ -526,36 +526,3 @@ C {lab_pin.sym} 1180 950 0 0 {name=l403 lab=d7b}
 C {lab_pin.sym} 1220 920 0 1 {name=l404 lab=vssa}
 C {lab_pin.sym} 1220 980 0 1 {name=l405 lab=vssa}
 C {lab_pin.sym} 1220 950 0 1 {name=l406 lab=vssa}
-T {Estimated wire loads} -200 1100 0 0 0.3 0.3 {}
-C {capa.sym} 0 1200 0 0 {name=C1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1170 0 1 {name=l407 lab=t0}
-C {lab_pin.sym} 0 1230 0 1 {name=l408 lab=vssa}
-T {Estimated wire load on each tap} 40 1180 0 0 0.2 0.2 {}
-C {capa.sym} 300 1200 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1170 0 1 {name=l409 lab=t1}
-C {lab_pin.sym} 300 1230 0 1 {name=l410 lab=vssa}
-C {capa.sym} 600 1200 0 0 {name=C3 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1170 0 1 {name=l411 lab=t2}
-C {lab_pin.sym} 600 1230 0 1 {name=l412 lab=vssa}
-C {capa.sym} 900 1200 0 0 {name=C4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 1170 0 1 {name=l413 lab=t3}
-C {lab_pin.sym} 900 1230 0 1 {name=l414 lab=vssa}
-C {capa.sym} 1200 1200 0 0 {name=C5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1170 0 1 {name=l415 lab=t4}
-C {lab_pin.sym} 1200 1230 0 1 {name=l416 lab=vssa}
-C {capa.sym} 1500 1200 0 0 {name=C6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 1170 0 1 {name=l417 lab=t5}
-C {lab_pin.sym} 1500 1230 0 1 {name=l418 lab=vssa}
-C {capa.sym} 1800 1200 0 0 {name=C7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 1170 0 1 {name=l419 lab=t6}
-C {lab_pin.sym} 1800 1230 0 1 {name=l420 lab=vssa}
-C {capa.sym} 2100 1200 0 0 {name=C8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2100 1170 0 1 {name=l421 lab=t7}
-C {lab_pin.sym} 2100 1230 0 1 {name=l422 lab=vssa}
-C {capa.sym} 2400 1200 0 0 {name=C9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2400 1170 0 1 {name=l423 lab=t8}
-C {lab_pin.sym} 2400 1230 0 1 {name=l424 lab=vssa}
-C {capa.sym} 2900 1200 0 0 {name=C10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2900 1170 0 1 {name=l425 lab=vctrl}
-C {lab_pin.sym} 2900 1230 0 1 {name=l426 lab=vssa}
-T {Estimated wire load on vctrl along ten stages} 2940 1180 0 0 0.2 0.2 {}

@@ -1,0 +1,509 @@
+# vcdl layout, run by make layout in build/layout
+
+# device sizes, W and L in um
+array set size {
+    starve_p         {1    0.15}
+    switch_p         {3    0.15}
+    switch_n         {0.42 0.15}
+    starve_n         {2    2}
+    diode_p          {0.5  0.15}
+    diode_switch_p   {1    0.15}
+    branch_n         {1    0.15}
+    branch_starve_n  {2    2}
+    reset_p          {0.42 0.15}
+    hold_n           {0.42 0.15}
+    inverse_p        {0.84 0.15}
+    inverse_en_p     {0.84 0.15}
+    inverse_n        {0.42 0.15}
+    inverse_en_n     {0.42 0.15}
+    enable_p         {0.42 0.15}
+    enable_n         {0.42 0.15}
+    tap_first_p      {0.84 0.15}
+    tap_first_n      {0.42 0.15}
+    tap_second_p     {1.68 0.15}
+    tap_second_n     {0.84 0.15}
+    load_p           {0.84 0.15}
+    load_n           {0.42 0.15}
+}
+
+# taps whose detector output only drives a load inside the block
+set loaded_taps {1 2 3 4 7}
+
+# Columns left to right, each a PMOS over an NMOS: {name size gate drain source}.
+# The two devices of a column share their gate net, or the PMOS gate track lies
+# at least two tracks above the NMOS one, because their gate stubs meet in the
+# middle channel.
+set stage_columns {
+    {{M15 enable_p en enb vdda}          {M16 enable_n en enb vssa}}
+    {{M12 inverse_en_p en inb vdda}      {M14 inverse_en_n en ns vssa}}
+    {{M11 inverse_p in inb vdda}         {M13 inverse_n in inb ns}}
+    {{M9 reset_p inb vbp vdda}           {M7 branch_n inb vbp nb}}
+    {{M6 diode_switch_p enb vbp pd}      {M10 hold_n enb vbp vssa}}
+    {{M5 diode_p vbp pd vdda}            {M8 branch_starve_n vctrl nb vssa}}
+    {{M1 starve_p vbp px vdda}           {M4 starve_n vctrl nx vssa}}
+    {{M2 switch_p in out px}             {M3 switch_n in out nx}}
+}
+
+# tracks of each channel, bottom to top; in and out share the io track
+set stage_tracks {
+    bottom {nx nb ns out vbp inb enb}
+    middle {vctrl en enb inb io vbp}
+    top    {px pd out vbp inb enb}
+}
+
+# risers on metal3: {net column channels}, column "end" is the right edge
+set stage_risers {
+    {enb 1 {bottom middle top}}
+    {inb 3 {bottom middle top}}
+    {vbp 5 {bottom middle top}}
+    {out end {bottom middle top}}
+}
+
+set tap_columns {
+    {{A1P tap_first_p tap am vdda}       {A1N tap_first_n tap am vssa}}
+    {{A2P tap_second_p am tb vdda}       {A2N tap_second_n am tb vssa}}
+    {{B1P tap_first_p tap bm vdda}       {B1N tap_first_n tap bm vssa}}
+    {{B2P tap_second_p bm db vdda}       {B2N tap_second_n bm db vssa}}
+}
+set load_column {{LP load_p db vdda vdda} {LN load_n db vssa vssa}}
+
+set tap_tracks {
+    bottom {am tb bm db}
+    middle {tap am bm db}
+    top    {am tb bm db}
+}
+
+set tap_risers {
+    {am 1 {bottom middle top}}
+    {tb 2 {bottom top}}
+    {bm 3 {bottom middle top}}
+    {db 4 {bottom top}}
+    {tap end {middle}}
+}
+
+# dummies at the row ends, gates tied to their rails through tie columns
+set left_columns {
+    {tie vssa}
+    {tie vdda}
+    {{DL1P starve_p vdda vdda vdda}      {DL1N starve_n vssa vssa vssa}}
+    {{DL2P enable_p vdda vdda vdda}      {DL2N enable_n vssa vssa vssa}}
+}
+set right_columns {
+    {{DR2P switch_p vdda vdda vdda}      {DR2N switch_n vssa vssa vssa}}
+    {{DR1P starve_p vdda vdda vdda}      {DR1N starve_n vssa vssa vssa}}
+    {tie vdda}
+    {tie vssa}
+}
+set left_tracks {
+    bottom {- - - - - - -}
+    middle {vctrl en vssa - io vdda}
+    top    {- - - - - -}
+}
+set right_tracks {
+    bottom {- - - - - - -}
+    middle {vctrl en vssa - - vdda}
+    top    {- - - - - -}
+}
+
+# Grid and rules, um. Everything is drawn on the 5 nm grid.
+set rail_margin 0.8
+set track_pitch 0.44
+set track_width 0.3
+set strap_width 0.8
+set edge_margin 0.25
+set column_gap 1.0
+set riser_inset 0.45
+
+proc u {microns} { expr {int(round($microns * 200.0))} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    lappend ::vias [list via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]]
+}
+
+proc via2 {x y} {
+    lappend ::vias [list via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]]
+}
+
+proc paint_vias {} {
+    foreach v $::vias { rect {*}$v }
+    set ::vias {}
+}
+set vias {}
+
+proc is_tie {column} { expr {[lindex $column 0] eq "tie"} }
+
+proc column_pitch {column} {
+    if {[is_tie $column]} { return [expr {0.15 + $::column_gap}] }
+    set length 0
+    foreach dev $column {
+        set l [lindex $::size([lindex $dev 1]) 1]
+        if {$l > $length} { set length $l }
+    }
+    expr {$length + $::column_gap}
+}
+
+proc device_model {dev index} {
+    expr {$index == 0 ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}
+}
+
+# Learn where the generator puts diffusion and gate contact inside a device's
+# bounding box, once for each size, from a copy drawn far outside the block.
+proc learn {model w l} {
+    set key "$model $w $l"
+    if {[info exists ::shape($key)]} { return $::shape($key) }
+    set pmos [string match *pfet* $model]
+    box values [u -2000] [u -2000] [u -2000] [u -2000]
+    magic::gencell sky130::$model probe w $w l $l nf 1 guard 0 \
+        topc [expr {!$pmos}] botc $pmos
+    select cell probe
+    set bbox [box values]
+    select clear
+    box values {*}$bbox
+    select area [expr {$pmos ? "pdiff" : "ndiff"}]
+    set diff [select bbox]
+    select clear
+    select area polycont
+    set contact [select bbox]
+    select clear
+    select cell probe
+    delete
+    set x0 [lindex $bbox 0]
+    set y0 [lindex $bbox 1]
+    set shape {}
+    foreach {name value origin} [list \
+        dx1 [lindex $diff 0] $x0  dy1 [lindex $diff 1] $y0 \
+        dx2 [lindex $diff 2] $x0  dy2 [lindex $diff 3] $y0 \
+        cy1 [lindex $contact 1] $y0  cy2 [lindex $contact 3] $y0 \
+        top [lindex $bbox 3] $y0] {
+        dict set shape $name [expr {($value - $origin) / 200.0}]
+    }
+    set ::shape($key) $shape
+    return $shape
+}
+
+# band heights follow from the tallest devices of every cell in the band
+proc band {name cell_lists} {
+    global rail_margin track_pitch strap_width
+    set up 0
+    set down 0
+    set well 0
+    foreach columns $cell_lists {
+        foreach column $columns {
+            if {[is_tie $column]} continue
+            foreach dev $column index {0 1} {
+                lassign $::size([lindex $dev 1]) w l
+                set s [learn [device_model $dev $index] $w $l]
+                if {$index == 1} {
+                    set up [expr {max($up, [dict get $s cy2] + 0.03 - [dict get $s dy1])}]
+                } else {
+                    set down [expr {max($down, [dict get $s dy2] - [dict get $s cy1] + 0.03)}]
+                    set well [expr {max($well, [dict get $s dy2])}]
+                }
+            }
+        }
+    }
+    upvar #0 $name g
+    set g(count) {7 6 6}
+    if {$name eq "tap_band"} { set g(count) {4 4 4} }
+    lassign $g(count) nb nm nt
+    set g(rail_s) $rail_margin
+    set g(bottom) {}
+    for {set i 0} {$i < $nb} {incr i} {
+        lappend g(bottom) [expr {$g(rail_s) + 0.54 + $track_pitch * $i}]
+    }
+    set g(n_row) [expr {[lindex $g(bottom) end] + 0.46}]
+    set first [expr {$g(n_row) + $up + 0.2 + $strap_width / 2}]
+    set g(middle) [list $first]
+    for {set i 1} {$i < $nm} {incr i} {
+        lappend g(middle) [expr {$first + $strap_width / 2 + 0.29 + $track_pitch * ($i - 1)}]
+    }
+    set g(p_row) [expr {[lindex $g(middle) end] + 0.46 + $down}]
+    set g(top) {}
+    for {set i 0} {$i < $nt} {incr i} {
+        lappend g(top) [expr {$g(p_row) + 0.46 + $track_pitch * $i}]
+    }
+    set g(rail_d) [expr {[lindex $g(top) end] + 0.54}]
+    set g(height) [expr {$g(rail_d) + $rail_margin}]
+    set g(well) [expr {$g(p_row) - $well - 0.1}]
+}
+
+proc track_y {geometry channel tracks net} {
+    upvar #0 $geometry g
+    if {$channel eq "middle" && ($net eq "in" || $net eq "out")} { set net io }
+    set slot [lsearch -exact [dict get $tracks $channel] $net]
+    if {$slot < 0} { error "no $channel track for $net" }
+    lindex $g($channel) $slot
+}
+
+proc track_use {channel net x} {
+    lappend ::use($channel,$net) $x
+}
+
+# One band cell: rails with taps, devices in two rows, stubs to the tracks,
+# tracks on metal2 and risers on metal3 between the channels.
+proc draw_cell {cell geometry columns tracks risers edges width} {
+    upvar #0 $geometry g
+    global edge_margin track_width strap_width riser_inset
+    load $cell
+    array unset ::use
+
+    # rails and taps
+    set ys $g(rail_s)
+    set yd $g(rail_d)
+    # Taps stop short of the cell edges, so the well encloses the N-tap where a row ends.
+    set w $width
+    rect nwell 0 $g(well) $w [expr {$yd + 0.45}]
+    foreach {y tap contact} [list $ys psd psc $yd nsd nsc] {
+        rect $tap 0.2 [expr {$y - 0.25}] [expr {$w - 0.2}] [expr {$y + 0.25}]
+        rect $contact 0.35 [expr {$y - 0.085}] [expr {$w - 0.35}] [expr {$y + 0.085}]
+        rect li 0.3 [expr {$y - 0.17}] [expr {$w - 0.3}] [expr {$y + 0.17}]
+        rect mcon 0.35 [expr {$y - 0.085}] [expr {$w - 0.35}] [expr {$y + 0.085}]
+        rect m1 0 [expr {$y - 0.24}] $w [expr {$y + 0.24}]
+    }
+
+    # devices and their stubs
+    set x $edge_margin
+    set centers {}
+    foreach column $columns {
+        set pitch [column_pitch $column]
+        set xc [expr {$x + $pitch / 2}]
+        lappend centers $xc
+        set x [expr {$x + $pitch}]
+        if {[is_tie $column]} {
+            set net [lindex $column 1]
+            set ty [track_y $geometry middle $tracks $net]
+            track_use middle $net $xc
+            via1 $xc $ty
+            if {$net eq "vssa"} {
+                rect m1 [expr {$xc - 0.115}] $ys [expr {$xc + 0.115}] [expr {$ty + 0.16}]
+            } else {
+                rect m1 [expr {$xc - 0.115}] [expr {$ty - 0.16}] [expr {$xc + 0.115}] $yd
+            }
+            continue
+        }
+        foreach dev $column index {0 1} {
+            lassign $dev name key gate drain source
+            lassign $::size($key) w l
+            set model [device_model $dev $index]
+            set s [learn $model $w $l]
+            set pmos [expr {$index == 0}]
+            set half [expr {([dict get $s dx2] - [dict get $s dx1]) / 2}]
+            set left [expr {$xc - $half - [dict get $s dx1]}]
+            if {$pmos} {
+                set bottom [expr {$g(p_row) - [dict get $s dy2]}]
+            } else {
+                set bottom [expr {$g(n_row) - [dict get $s dy1]}]
+            }
+            box values [u $left] [u $bottom] [u $left] [u $bottom]
+            magic::gencell sky130::$model $name w $w l $l nf 1 guard 0 \
+                topc [expr {!$pmos}] botc $pmos
+            set dy1 [expr {$bottom + [dict get $s dy1]}]
+            set dy2 [expr {$bottom + [dict get $s dy2]}]
+            set cy1 [expr {$bottom + [dict get $s cy1]}]
+            set cy2 [expr {$bottom + [dict get $s cy2]}]
+            set sx [expr {$xc - $half + 0.145}]
+            set dx [expr {$xc + $half - 0.145}]
+
+            # gate stub into the middle channel
+            set ty [track_y $geometry middle $tracks $gate]
+            track_use middle $gate $xc
+            via1 $xc $ty
+            if {$pmos} {
+                rect m1 [expr {$xc - 0.115}] [expr {$ty - 0.16}] [expr {$xc + 0.115}] $cy2
+            } else {
+                rect m1 [expr {$xc - 0.115}] $cy1 [expr {$xc + 0.115}] [expr {$ty + 0.16}]
+            }
+
+            # source and drain stubs, PMOS up and NMOS down
+            foreach net [list $source $drain] sdx [list $sx $dx] {
+                set x1 [expr {$sdx - 0.115}]
+                set x2 [expr {$sdx + 0.115}]
+                if {$pmos && $net eq "vdda"} {
+                    rect m1 $x1 [expr {$dy2 - 0.05}] $x2 $yd
+                } elseif {!$pmos && $net eq "vssa"} {
+                    rect m1 $x1 $ys $x2 [expr {$dy1 + 0.05}]
+                } elseif {$pmos} {
+                    set ty [track_y $geometry top $tracks $net]
+                    track_use top $net $sdx
+                    rect m1 $x1 [expr {$dy2 - 0.05}] $x2 [expr {$ty + 0.16}]
+                    via1 $sdx $ty
+                } else {
+                    set ty [track_y $geometry bottom $tracks $net]
+                    track_use bottom $net $sdx
+                    rect m1 $x1 [expr {$ty - 0.16}] $x2 [expr {$dy1 + 0.05}]
+                    via1 $sdx $ty
+                }
+            }
+        }
+    }
+
+    # risers
+    foreach riser $risers {
+        lassign $riser net where channels
+        if {$where eq "end"} {
+            set rx [expr {$width - $riser_inset}]
+        } else {
+            set rx [lindex $centers [expr {$where - 1}]]
+        }
+        set ys_list {}
+        foreach channel $channels {
+            set ty [track_y $geometry $channel $tracks $net]
+            lappend ys_list $ty
+            track_use $channel $net $rx
+            via2 $rx $ty
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys_list] - 0.17}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys_list] + 0.17}]
+        if {$net eq "out"} { set y2 $g(height) }
+        if {$net eq "tap"} { set y1 0 }
+        rect m3 [expr {$rx - 0.17}] $y1 [expr {$rx + 0.17}] $y2
+    }
+
+    # tracks
+    foreach channel {bottom middle top} {
+        foreach net [dict get $tracks $channel] {
+            if {$net eq "-"} continue
+            set names [list $net]
+            if {$net eq "io"} { set names {in out io} }
+            foreach name $names {
+                set xs {}
+                if {[info exists ::use($channel,$name)]} { set xs $::use($channel,$name) }
+                set x1 {}
+                set x2 {}
+                if {[llength $xs]} {
+                    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+                    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+                }
+                foreach edge $edges {
+                    lassign $edge c n side
+                    if {$c ne $channel || $n ne $name} continue
+                    if {$side eq "left" || $side eq "both"} { set x1 0 }
+                    if {$side eq "right" || $side eq "both"} { set x2 $width }
+                    if {$x1 eq ""} { set x1 0 }
+                    if {$x2 eq ""} { set x2 $width }
+                }
+                if {$x1 eq ""} continue
+                set ty [lindex $g($channel) [lsearch -exact [dict get $tracks $channel] $net]]
+                set half [expr {$name eq "vctrl" ? $strap_width / 2 : $track_width / 2}]
+                rect m2 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
+            }
+        }
+    }
+
+    paint_vias
+    return $centers
+}
+
+proc cell_width {columns extra} {
+    set width [expr {2 * $::edge_margin + $extra}]
+    foreach column $columns { set width [expr {$width + [column_pitch $column]}] }
+    return $width
+}
+
+# cells
+snap internal
+load vcdl
+band stage_band [list $stage_columns $left_columns $right_columns]
+band tap_band [list [concat $tap_columns [list $load_column]]]
+
+set stage_width [cell_width $stage_columns [expr {2 * $riser_inset - $edge_margin}]]
+set left_width [cell_width $left_columns 0]
+set right_width [cell_width $right_columns 0]
+
+set centers [draw_cell vcdl_stage stage_band $stage_columns $stage_tracks $stage_risers \
+    {{middle in left} {middle out right} {middle vctrl both} {middle en both}} $stage_width]
+set tap_centers [draw_cell vcdl_tap tap_band $tap_columns $tap_tracks $tap_risers {} $stage_width]
+draw_cell vcdl_tap_load tap_band [concat $tap_columns [list $load_column]] $tap_tracks \
+    [lreplace $tap_risers 3 3 {db 4 {bottom middle top}}] {} $stage_width
+draw_cell vcdl_end_left stage_band $left_columns $left_tracks {} \
+    {{middle io both} {middle vctrl both} {middle en both}} $left_width
+draw_cell vcdl_end_right stage_band $right_columns $right_tracks {} \
+    {{middle vctrl both} {middle en both}} $right_width
+
+# top cell: the line, its taps above it, rails joined at the left end
+load vcdl
+proc place {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [u $x] [u $y]
+    identify $name
+}
+
+set stages {xpre x1 x2 x3 x4 x5 x6 x7 x8 xdummy}
+place vcdl_end_left end_left 0 0
+set x $left_width
+foreach stage $stages {
+    place vcdl_stage $stage $x 0
+    set stage_x($stage) $x
+    set x [expr {$x + $stage_width}]
+}
+place vcdl_end_right end_right $x 0
+set line_width [expr {$x + $right_width}]
+
+set tap_y $stage_band(height)
+for {set k 0} {$k <= 8} {incr k} {
+    set cell [expr {$k in $loaded_taps ? "vcdl_tap_load" : "vcdl_tap"}]
+    place $cell tap$k [expr {$left_width + $k * $stage_width}] $tap_y
+}
+
+# rails of the tap row over the left end, and metal3 straps to the line's rails
+set vssa_tap [expr {$tap_y + $tap_band(rail_s)}]
+set vdda_tap [expr {$tap_y + $tap_band(rail_d)}]
+rect m1 0 [expr {$vssa_tap - 0.24}] $left_width [expr {$vssa_tap + 0.24}]
+rect m1 0 [expr {$vdda_tap - 0.24}] $left_width [expr {$vdda_tap + 0.24}]
+foreach {net sx y1 y2} [list vssa 0.6 $stage_band(rail_s) $vssa_tap vdda 1.6 $stage_band(rail_d) $vdda_tap] {
+    rect m3 [expr {$sx - 0.17}] [expr {$y1 - 0.17}] [expr {$sx + 0.17}] [expr {$y2 + 0.17}]
+    foreach y [list $y1 $y2] {
+        rect m2 [expr {$sx - 0.2}] [expr {$y - 0.15}] [expr {$sx + 0.2}] [expr {$y + 0.15}]
+        via1 $sx $y
+        via2 $sx $y
+    }
+}
+paint_vias
+
+# ports and line taps, labelled on metal in this cell
+proc port_label {name layer x1 y1 x2 y2 index} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$index > 0} { port make $index }
+}
+
+set io_y [lindex $stage_band(middle) 4]
+set vctrl_y [lindex $stage_band(middle) 0]
+set en_y [lindex $stage_band(middle) 1]
+port_label line_in m2 0 [expr {$io_y - 0.15}] 0.4 [expr {$io_y + 0.15}] 1
+port_label vctrl m2 0 [expr {$vctrl_y - 0.4}] 0.4 [expr {$vctrl_y + 0.4}] 2
+port_label en m2 0 [expr {$en_y - 0.15}] 0.4 [expr {$en_y + 0.15}] 3
+
+set riser_x [expr {$stage_width - $riser_inset}]
+for {set k 0} {$k <= 8} {incr k} {
+    set base [expr {$left_width + $k * $stage_width}]
+    set tx [expr {$base + [lindex $tap_centers 1]}]
+    set ty [expr {$tap_y + [lindex $tap_band(middle) 1]}]
+    port_label t${k}b m3 [expr {$tx - 0.17}] [expr {$ty - 0.17}] [expr {$tx + 0.17}] [expr {$ty + 0.17}] [expr {4 + $k}]
+    set rx [expr {$base + $riser_x}]
+    set ry [lindex $stage_band(middle) 2]
+    port_label t$k m3 [expr {$rx - 0.17}] [expr {$ry - 0.17}] [expr {$rx + 0.17}] [expr {$ry + 0.17}] 0
+}
+set index 13
+foreach k {0 5 6 8} {
+    set base [expr {$left_width + $k * $stage_width}]
+    set dx [expr {$base + [lindex $tap_centers 3]}]
+    set dy [expr {$tap_y + [lindex $tap_band(middle) 1]}]
+    port_label d${k}b m3 [expr {$dx - 0.17}] [expr {$dy - 0.17}] [expr {$dx + 0.17}] [expr {$dy + 0.17}] $index
+    incr index
+}
+set vs $stage_band(rail_s)
+set vd $stage_band(rail_d)
+port_label vdda m1 0 [expr {$vd - 0.24}] 0.4 [expr {$vd + 0.24}] 17
+port_label vssa m1 0 [expr {$vs - 0.24}] 0.4 [expr {$vs + 0.24}] 18
+
+select top cell
+puts "vcdl: [format %.2f $line_width] x [format %.2f [expr {$tap_y + $tap_band(height)}]] um"
+gds write vcdl.gds
+quit -noprompt
