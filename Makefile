@@ -5,6 +5,7 @@ SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := xschem/xschemrc
+PYTHON_EXE ?= python3
 BUILD := build
 
 BLOCKS := refin dcell vcdl dff pfd lockwin cp lf combiner
@@ -46,6 +47,9 @@ $(BUILD)/layout/vcdl.gds: layout/vcdl.tcl
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/vcdl.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@
+
+layout-png: $(BUILD)/layout/vcdl.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/vcdl_layout.png
 
 loop: all
 	signoff sim signoff/lipclk.toml loop --corner tt

@@ -32,53 +32,57 @@ set loaded_taps {1 2 3 4 7}
 # Columns left to right, each a PMOS over an NMOS: {name size gate drain source}.
 # The two devices of a column share their gate net, or the PMOS gate track lies
 # at least two tracks above the NMOS one, because their gate stubs meet in the
-# middle channel.
+# middle channel. The bias branch keeps vbp short, and both inputs sit at the
+# right end next to the output riser.
 set stage_columns {
     {{M15 enable_p en enb vdda}          {M16 enable_n en enb vssa}}
-    {{M12 inverse_en_p en inb vdda}      {M14 inverse_en_n en ns vssa}}
-    {{M11 inverse_p in inb vdda}         {M13 inverse_n in inb ns}}
-    {{M9 reset_p inb vbp vdda}           {M7 branch_n inb vbp nb}}
     {{M6 diode_switch_p enb vbp pd}      {M10 hold_n enb vbp vssa}}
+    {{M9 reset_p inb vbp vdda}           {M7 branch_n inb vbp nb}}
     {{M5 diode_p vbp pd vdda}            {M8 branch_starve_n vctrl nb vssa}}
     {{M1 starve_p vbp px vdda}           {M4 starve_n vctrl nx vssa}}
+    {{M12 inverse_en_p en inb vdda}      {M14 inverse_en_n en ns vssa}}
+    {{M11 inverse_p in inb vdda}         {M13 inverse_n in inb ns}}
     {{M2 switch_p in out px}             {M3 switch_n in out nx}}
 }
 
-# tracks of each channel, bottom to top; in and out share the io track
+# Tracks of each channel, bottom to top, in and out sharing the io track.
+# Nets that rise between the channels take the tracks nearest the rows.
 set stage_tracks {
-    bottom {nx nb ns out vbp inb enb}
+    bottom {ns nb nx enb inb vbp out}
     middle {vctrl en enb inb io vbp}
-    top    {px pd out vbp inb enb}
+    top    {out vbp inb enb px pd}
 }
 
-# risers on metal3: {net column channels}, column "end" is the right edge
+# Risers on metal3: {net device channels}. Each stands on the right edge of
+# its device's column, clear of the gate stubs below, or at the cell's right
+# edge for "end".
 set stage_risers {
-    {enb 1 {bottom middle top}}
-    {inb 3 {bottom middle top}}
-    {vbp 5 {bottom middle top}}
+    {enb M15 {bottom middle top}}
+    {vbp M9 {bottom middle top}}
+    {inb M12 {bottom middle top}}
     {out end {bottom middle top}}
 }
 
+# tap buffers follow their stage in the row, so the tap stays in the middle channel
 set tap_columns {
     {{A1P tap_first_p tap am vdda}       {A1N tap_first_n tap am vssa}}
-    {{A2P tap_second_p am tb vdda}       {A2N tap_second_n am tb vssa}}
     {{B1P tap_first_p tap bm vdda}       {B1N tap_first_n tap bm vssa}}
+    {{A2P tap_second_p am tb vdda}       {A2N tap_second_n am tb vssa}}
     {{B2P tap_second_p bm db vdda}       {B2N tap_second_n bm db vssa}}
 }
 set load_column {{LP load_p db vdda vdda} {LN load_n db vssa vssa}}
 
 set tap_tracks {
-    bottom {am tb bm db}
-    middle {tap am bm db}
-    top    {am tb bm db}
+    bottom {- - - db tb bm am}
+    middle {vctrl en am bm tap db}
+    top    {am bm tb db - -}
 }
 
 set tap_risers {
-    {am 1 {bottom middle top}}
-    {tb 2 {bottom top}}
-    {bm 3 {bottom middle top}}
-    {db 4 {bottom top}}
-    {tap end {middle}}
+    {am A1P {bottom middle top}}
+    {bm B1P {bottom middle top}}
+    {tb A2P {bottom top}}
+    {db B2P {bottom top}}
 }
 
 # dummies at the row ends, gates tied to their rails through tie columns
@@ -107,7 +111,7 @@ set right_tracks {
 
 # Grid and rules, um. Everything is drawn on the 5 nm grid.
 set rail_margin 0.8
-set track_pitch 0.44
+set track_pitch 0.5
 set track_width 0.3
 set strap_width 0.8
 set edge_margin 0.25
@@ -210,7 +214,6 @@ proc band {name cell_lists} {
     }
     upvar #0 $name g
     set g(count) {7 6 6}
-    if {$name eq "tap_band"} { set g(count) {4 4 4} }
     lassign $g(count) nb nm nt
     set g(rail_s) $rail_margin
     set g(bottom) {}
@@ -223,7 +226,9 @@ proc band {name cell_lists} {
     for {set i 1} {$i < $nm} {incr i} {
         lappend g(middle) [expr {$first + $strap_width / 2 + 0.29 + $track_pitch * ($i - 1)}]
     }
-    set g(p_row) [expr {[lindex $g(middle) end] + 0.46 + $down}]
+    set g(n_pad) [expr {$g(n_row) + $up}]
+    set g(p_pad) [expr {[lindex $g(middle) end] + 0.46}]
+    set g(p_row) [expr {$g(p_pad) + $down}]
     set g(top) {}
     for {set i 0} {$i < $nt} {incr i} {
         lappend g(top) [expr {$g(p_row) + 0.46 + $track_pitch * $i}]
@@ -247,7 +252,35 @@ proc track_use {channel net x} {
 
 # One band cell: rails with taps, devices in two rows, stubs to the tracks,
 # tracks on metal2 and risers on metal3 between the channels.
-proc draw_cell {cell geometry columns tracks risers edges width} {
+proc column_centers {columns start} {
+    set x $start
+    set centers {}
+    foreach column $columns {
+        set pitch [column_pitch $column]
+        lappend centers [expr {$x + $pitch / 2}]
+        set x [expr {$x + $pitch}]
+    }
+    return $centers
+}
+
+proc column_of {columns name} {
+    set i 0
+    foreach column $columns {
+        if {![is_tie $column]} {
+            foreach dev $column { if {[lindex $dev 0] eq $name} { return $i } }
+        }
+        incr i
+    }
+    error "no device $name"
+}
+
+proc column_edge {columns name {start ""}} {
+    if {$start eq ""} { set start $::edge_margin }
+    set column [column_of $columns $name]
+    expr {[lindex [column_centers $columns $start] $column] + [column_pitch [lindex $columns $column]] / 2}
+}
+
+proc draw_cell {cell geometry columns tracks risers edges width {start ""} {points {}}} {
     upvar #0 $geometry g
     global edge_margin track_width strap_width riser_inset
     load $cell
@@ -268,13 +301,10 @@ proc draw_cell {cell geometry columns tracks risers edges width} {
     }
 
     # devices and their stubs
-    set x $edge_margin
-    set centers {}
-    foreach column $columns {
-        set pitch [column_pitch $column]
-        set xc [expr {$x + $pitch / 2}]
-        lappend centers $xc
-        set x [expr {$x + $pitch}]
+    if {$start eq ""} { set start $edge_margin }
+    set centers [column_centers $columns $start]
+    foreach {channel net px} $points { track_use $channel $net $px }
+    foreach column $columns xc $centers {
         if {[is_tie $column]} {
             set net [lindex $column 1]
             set ty [track_y $geometry middle $tracks $net]
@@ -295,10 +325,11 @@ proc draw_cell {cell geometry columns tracks risers edges width} {
             set pmos [expr {$index == 0}]
             set half [expr {([dict get $s dx2] - [dict get $s dx1]) / 2}]
             set left [expr {$xc - $half - [dict get $s dx1]}]
+            # rows line up on the gate contacts, which keeps the gate stubs short
             if {$pmos} {
-                set bottom [expr {$g(p_row) - [dict get $s dy2]}]
+                set bottom [expr {$g(p_pad) - [dict get $s cy1] + 0.03}]
             } else {
-                set bottom [expr {$g(n_row) - [dict get $s dy1]}]
+                set bottom [expr {$g(n_pad) - [dict get $s cy2] - 0.03}]
             }
             box values [u $left] [u $bottom] [u $left] [u $bottom]
             magic::gencell sky130::$model $name w $w l $l nf 1 guard 0 \
@@ -349,7 +380,7 @@ proc draw_cell {cell geometry columns tracks risers edges width} {
         if {$where eq "end"} {
             set rx [expr {$width - $riser_inset}]
         } else {
-            set rx [lindex $centers [expr {$where - 1}]]
+            set rx [column_edge $columns $where $start]
         }
         set ys_list {}
         foreach channel $channels {
@@ -360,8 +391,6 @@ proc draw_cell {cell geometry columns tracks risers edges width} {
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ys_list] - 0.17}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys_list] + 0.17}]
-        if {$net eq "out"} { set y2 $g(height) }
-        if {$net eq "tap"} { set y1 0 }
         rect m3 [expr {$rx - 0.17}] $y1 [expr {$rx + 0.17}] $y2
     }
 
@@ -409,24 +438,49 @@ proc cell_width {columns extra} {
 # cells
 snap internal
 load vcdl
-band stage_band [list $stage_columns $left_columns $right_columns]
-band tap_band [list [concat $tap_columns [list $load_column]]]
+set tap_load_columns [concat $tap_columns [list $load_column]]
+band stage_band [list $stage_columns $tap_load_columns $left_columns $right_columns]
 
 set stage_width [cell_width $stage_columns [expr {2 * $riser_inset - $edge_margin}]]
+set tap_width [cell_width $tap_load_columns 0]
 set left_width [cell_width $left_columns 0]
 set right_width [cell_width $right_columns 0]
+set io_y [lindex $stage_band(middle) 4]
+set riser_x [expr {$stage_width - $riser_inset}]
 
-set centers [draw_cell vcdl_stage stage_band $stage_columns $stage_tracks $stage_risers \
-    {{middle in left} {middle out right} {middle vctrl both} {middle en both}} $stage_width]
-set tap_centers [draw_cell vcdl_tap tap_band $tap_columns $tap_tracks $tap_risers {} $stage_width]
-draw_cell vcdl_tap_load tap_band [concat $tap_columns [list $load_column]] $tap_tracks \
-    [lreplace $tap_risers 3 3 {db 4 {bottom middle top}}] {} $stage_width
+proc via_stack {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# The line runs from each output riser over the tap buffers to the next
+# stage's inputs on metal4, above every track, and lands between the two
+# input columns.
+set centers [column_centers $stage_columns $edge_margin]
+set land [expr {([lindex $centers end-1] + [lindex $centers end]) / 2}]
+draw_cell vcdl_stage stage_band $stage_columns $stage_tracks $stage_risers \
+    {{middle out right} {middle vctrl both} {middle en both}} $stage_width "" [list middle in $land]
+rect m4 0 [expr {$io_y - 0.17}] [expr {$land + 0.2}] [expr {$io_y + 0.17}]
+rect m4 [expr {$riser_x - 0.3}] [expr {$io_y - 0.17}] $stage_width [expr {$io_y + 0.17}]
+via_stack $land $io_y
+rect via3 [expr {$riser_x - 0.16}] [expr {$io_y - 0.16}] [expr {$riser_x + 0.16}] [expr {$io_y + 0.16}]
+
+set tap_edges {{middle tap left} {middle vctrl both} {middle en both}}
+draw_cell vcdl_tap stage_band $tap_columns $tap_tracks $tap_risers $tap_edges $tap_width
+rect m4 0 [expr {$io_y - 0.17}] $tap_width [expr {$io_y + 0.17}]
+draw_cell vcdl_tap_load stage_band $tap_load_columns $tap_tracks \
+    [lreplace $tap_risers 3 3 {db B2P {bottom middle top}}] $tap_edges $tap_width
+rect m4 0 [expr {$io_y - 0.17}] $tap_width [expr {$io_y + 0.17}]
+
 draw_cell vcdl_end_left stage_band $left_columns $left_tracks {} \
     {{middle io both} {middle vctrl both} {middle en both}} $left_width
+rect m4 0 [expr {$io_y - 0.17}] $left_width [expr {$io_y + 0.17}]
+via_stack [expr {$left_width - 0.4}] $io_y
 draw_cell vcdl_end_right stage_band $right_columns $right_tracks {} \
     {{middle vctrl both} {middle en both}} $right_width
 
-# top cell: the line, its taps above it, rails joined at the left end
+# top cell: stages and tap buffers alternate along one row
 load vcdl
 proc place {cell name x y} {
     box values 0 0 0 0
@@ -437,34 +491,18 @@ proc place {cell name x y} {
 set stages {xpre x1 x2 x3 x4 x5 x6 x7 x8 xdummy}
 place vcdl_end_left end_left 0 0
 set x $left_width
-foreach stage $stages {
+foreach stage $stages k {0 1 2 3 4 5 6 7 8 9} {
     place vcdl_stage $stage $x 0
-    set stage_x($stage) $x
+    set stage_x($k) $x
     set x [expr {$x + $stage_width}]
+    if {$k > 8} continue
+    set cell [expr {$k in $loaded_taps ? "vcdl_tap_load" : "vcdl_tap"}]
+    place $cell tap$k $x 0
+    set tap_x($k) $x
+    set x [expr {$x + $tap_width}]
 }
 place vcdl_end_right end_right $x 0
 set line_width [expr {$x + $right_width}]
-
-set tap_y $stage_band(height)
-for {set k 0} {$k <= 8} {incr k} {
-    set cell [expr {$k in $loaded_taps ? "vcdl_tap_load" : "vcdl_tap"}]
-    place $cell tap$k [expr {$left_width + $k * $stage_width}] $tap_y
-}
-
-# rails of the tap row over the left end, and metal3 straps to the line's rails
-set vssa_tap [expr {$tap_y + $tap_band(rail_s)}]
-set vdda_tap [expr {$tap_y + $tap_band(rail_d)}]
-rect m1 0 [expr {$vssa_tap - 0.24}] $left_width [expr {$vssa_tap + 0.24}]
-rect m1 0 [expr {$vdda_tap - 0.24}] $left_width [expr {$vdda_tap + 0.24}]
-foreach {net sx y1 y2} [list vssa 0.6 $stage_band(rail_s) $vssa_tap vdda 1.6 $stage_band(rail_d) $vdda_tap] {
-    rect m3 [expr {$sx - 0.17}] [expr {$y1 - 0.17}] [expr {$sx + 0.17}] [expr {$y2 + 0.17}]
-    foreach y [list $y1 $y2] {
-        rect m2 [expr {$sx - 0.2}] [expr {$y - 0.15}] [expr {$sx + 0.2}] [expr {$y + 0.15}]
-        via1 $sx $y
-        via2 $sx $y
-    }
-}
-paint_vias
 
 # ports and line taps, labelled on metal in this cell
 proc port_label {name layer x1 y1 x2 y2 index} {
@@ -473,30 +511,22 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     if {$index > 0} { port make $index }
 }
 
-set io_y [lindex $stage_band(middle) 4]
+proc riser_label {name x y index} {
+    port_label $name m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}] $index
+}
+
 set vctrl_y [lindex $stage_band(middle) 0]
 set en_y [lindex $stage_band(middle) 1]
+set label_y [lindex $stage_band(middle) 2]
 port_label line_in m2 0 [expr {$io_y - 0.15}] 0.4 [expr {$io_y + 0.15}] 1
 port_label vctrl m2 0 [expr {$vctrl_y - 0.4}] 0.4 [expr {$vctrl_y + 0.4}] 2
 port_label en m2 0 [expr {$en_y - 0.15}] 0.4 [expr {$en_y + 0.15}] 3
-
-set riser_x [expr {$stage_width - $riser_inset}]
 for {set k 0} {$k <= 8} {incr k} {
-    set base [expr {$left_width + $k * $stage_width}]
-    set tx [expr {$base + [lindex $tap_centers 1]}]
-    set ty [expr {$tap_y + [lindex $tap_band(middle) 1]}]
-    port_label t${k}b m3 [expr {$tx - 0.17}] [expr {$ty - 0.17}] [expr {$tx + 0.17}] [expr {$ty + 0.17}] [expr {4 + $k}]
-    set rx [expr {$base + $riser_x}]
-    set ry [lindex $stage_band(middle) 2]
-    port_label t$k m3 [expr {$rx - 0.17}] [expr {$ry - 0.17}] [expr {$rx + 0.17}] [expr {$ry + 0.17}] 0
+    riser_label t${k}b [expr {$tap_x($k) + [column_edge $tap_columns A2P]}] $label_y [expr {4 + $k}]
+    riser_label t$k [expr {$stage_x($k) + $riser_x}] $label_y 0
 }
-set index 13
-foreach k {0 5 6 8} {
-    set base [expr {$left_width + $k * $stage_width}]
-    set dx [expr {$base + [lindex $tap_centers 3]}]
-    set dy [expr {$tap_y + [lindex $tap_band(middle) 1]}]
-    port_label d${k}b m3 [expr {$dx - 0.17}] [expr {$dy - 0.17}] [expr {$dx + 0.17}] [expr {$dy + 0.17}] $index
-    incr index
+foreach k {0 5 6 8} index {13 14 15 16} {
+    riser_label d${k}b [expr {$tap_x($k) + [column_edge $tap_columns B2P]}] $label_y $index
 }
 set vs $stage_band(rail_s)
 set vd $stage_band(rail_d)
@@ -504,6 +534,6 @@ port_label vdda m1 0 [expr {$vd - 0.24}] 0.4 [expr {$vd + 0.24}] 17
 port_label vssa m1 0 [expr {$vs - 0.24}] 0.4 [expr {$vs + 0.24}] 18
 
 select top cell
-puts "vcdl: [format %.2f $line_width] x [format %.2f [expr {$tap_y + $tap_band(height)}]] um"
+puts "vcdl: [format %.2f $line_width] x [format %.2f $stage_band(height)] um"
 gds write vcdl.gds
 quit -noprompt
