@@ -183,16 +183,15 @@ proc learn {model w l} {
     foreach {name value origin} [list \
         dx1 [lindex $diff 0] $x0  dy1 [lindex $diff 1] $y0 \
         dx2 [lindex $diff 2] $x0  dy2 [lindex $diff 3] $y0 \
-        cy1 [lindex $contact 1] $y0  cy2 [lindex $contact 3] $y0 \
-        top [lindex $bbox 3] $y0] {
+        cy1 [lindex $contact 1] $y0  cy2 [lindex $contact 3] $y0] {
         dict set shape $name [expr {($value - $origin) / 200.0}]
     }
     set ::shape($key) $shape
     return $shape
 }
 
-# band heights follow from the tallest devices of every cell in the band
-proc band {name cell_lists} {
+# the row's heights follow from the tallest devices of every cell in it
+proc band {name cell_lists tracks} {
     global rail_margin track_pitch strap_width
     set up 0
     set down 0
@@ -213,8 +212,7 @@ proc band {name cell_lists} {
         }
     }
     upvar #0 $name g
-    set g(count) {7 6 6}
-    lassign $g(count) nb nm nt
+    lassign [lmap channel {bottom middle top} {llength [dict get $tracks $channel]}] nb nm nt
     set g(rail_s) $rail_margin
     set g(bottom) {}
     for {set i 0} {$i < $nb} {incr i} {
@@ -250,8 +248,6 @@ proc track_use {channel net x} {
     lappend ::use($channel,$net) $x
 }
 
-# One band cell: rails with taps, devices in two rows, stubs to the tracks,
-# tracks on metal2 and risers on metal3 between the channels.
 proc column_centers {columns start} {
     set x $start
     set centers {}
@@ -280,6 +276,8 @@ proc column_edge {columns name {start ""}} {
     expr {[lindex [column_centers $columns $start] $column] + [column_pitch [lindex $columns $column]] / 2}
 }
 
+# One cell of the row: rails with taps, devices in two rows, stubs to the
+# tracks, tracks on metal2 and risers on metal3 between the channels.
 proc draw_cell {cell geometry columns tracks risers edges width {start ""} {points {}}} {
     upvar #0 $geometry g
     global edge_margin track_width strap_width riser_inset
@@ -439,7 +437,7 @@ proc cell_width {columns extra} {
 snap internal
 load vcdl
 set tap_load_columns [concat $tap_columns [list $load_column]]
-band stage_band [list $stage_columns $tap_load_columns $left_columns $right_columns]
+band stage_band [list $stage_columns $tap_load_columns $left_columns $right_columns] $stage_tracks
 
 set stage_width [cell_width $stage_columns [expr {2 * $riser_inset - $edge_margin}]]
 set tap_width [cell_width $tap_load_columns 0]

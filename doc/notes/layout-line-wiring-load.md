@@ -24,7 +24,7 @@ next is one stage pitch long (20.5 um). In the extracted netlist of the last lay
 of wiring, x4.vbp 5.9 fF and x4.inb 6.7 fF (`signoff extract signoff/vcdl.toml`, then summing the
 Cw capacitors of each net). The schematic now carries none, and its estimate was 3 fF on each tap.
 
-To see which nets matter, the slow deck of the first metal4 layout was run by hand in ngspice with
+To see which nets matter, the slow deck of the layout with the tap buffers in the row was run by hand in ngspice with
 some of the extracted capacitors taken out, one edge at vctrl = 0.97 V (copies of
 build/signoff/vcdl.sim.line/spec/line/slow/run.sp, not kept):
 
@@ -36,7 +36,7 @@ build/signoff/vcdl.sim.line/spec/line/slow/run.sp, not kept):
 | All but vbp and inb of every stage | 8.65 ns |
 | All but px, nx, pd and nb of every stage | 10.66 ns |
 
-So roughly 0.46 ns of line delay comes with each femtofarad on the taps at slow.
+So at slow each femtofarad on every tap adds roughly 0.46 ns to the line.
 
 ## Fix
 Not fixed. The four layout changes above took 1.6 ns off, and the row is still missed at slow by
