@@ -5,6 +5,7 @@ SHELL := /bin/bash
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := xschem/xschemrc
+PYTHON_EXE ?= python3
 BUILD := build
 
 BLOCKS := refin dcell vcdl dff pfd lockwin cp lf combiner
@@ -12,9 +13,9 @@ SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
 LONG_RUNS := long-crossing long-gap4 long-gap50 long-refstop long-harmonic
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl loop test clean crossings long $(LONG_RUNS)
+.PHONY: all setup netlists rtl layout layout-png loop test clean crossings long $(LONG_RUNS)
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -36,6 +37,20 @@ rtl: $(BUILD)/rtl/lipclk_ctrl.vvp
 $(BUILD)/rtl/lipclk_ctrl.vvp: rtl/lipclk_ctrl.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s lipclk_ctrl -o $@ $<
+
+layout: $(BUILD)/layout/vcdl.gds
+
+# Magic runs in its build folder, where the kit's generators leave their files
+$(BUILD)/layout/vcdl.gds: layout/vcdl.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/vcdl.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@
+
+layout-png: $(BUILD)/layout/vcdl.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/vcdl_layout.png
 
 loop: all
 	signoff sim signoff/lipclk.toml loop --corner tt
