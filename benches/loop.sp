@@ -4,9 +4,9 @@
 .include $ROOT/spice/lipclk_ctrl_cosim.spice
 
 * event times; sleep follows clk_ready, or tlate if the loop never locks
-* the reference runs on into the sleep until tref_off, then stops on a falling edge
+* the reference runs on for tref_off into the sleep, then stops on a falling edge
 * the reference restarts in a low phase, so gating it makes no edge
-.param tpor=23n tlate=1000n tref_off=3u tref_on=21407.5n twake=21502n tend=21900n
+.param tpor=23n tlate=1000n tref_off=1.2u tref_on=21407.5n twake=21502n tend=21900n
 
 * vdrop lowers the held vctrl by that much during the sleep, as a leak would (harmonic wake)
 .param vdrop=0 idrop={vdrop * 2.6p / 10u}
@@ -24,18 +24,17 @@ rref refgated ref 50
 vpor por_n 0 pwl(0 0 {tpor} 0 {tpor + 100p} {vddd})
 
 * firmware: raises sleep 16 reference cycles after clk_ready, stops the reference at the
-* first falling edge after tref_off, restarts it at tref_on and wakes the macro at twake
+* first falling edge tref_off after that, restarts it at tref_on and wakes the macro at twake
 vlate late_a 0 pwl(0 0 {tlate} 0 {tlate + 100p} {vdd})
 vwake wake_a 0 pwl(0 0 {twake} 0 {twake + 100p} {vdd})
 vrefon refon_a 0 pwl(0 0 {tref_on} 0 {tref_on + 100p} {vdd})
-vrefoff refoff_a 0 pwl(0 0 {tref_off} 0 {tref_off + 100p} {vdd})
 .model fw_adc adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
 .model fw_dac dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
 .model fw_ff d_dff(clk_delay=200p set_delay=200p reset_delay=200p rise_delay=1p fall_delay=1p)
 .model fw_gate d_or(rise_delay=1p fall_delay=1p)
-.model fw_and d_and(rise_delay=1p fall_delay=1p)
+.model fw_hold d_buffer(rise_delay={max(tref_off, 1p)} fall_delay=1p)
 .model fw_inv d_inverter(rise_delay=1p fall_delay=1p)
-afwin [ref clk_ready late_a wake_a refon_a refoff_a 0] [fw_clk fw_r0 fw_late fw_wake fw_refon fw_refoff fw_zero] fw_adc
+afwin [ref clk_ready late_a wake_a refon_a 0] [fw_clk fw_r0 fw_late fw_wake fw_refon fw_zero] fw_adc
 afwclkb fw_clk fw_clkb fw_inv
 afwone fw_zero fw_one fw_inv
 afw1 fw_r0 fw_clk fw_zero fw_zero fw_r1 fw_n1 fw_ff
@@ -56,7 +55,7 @@ afw15 fw_r14 fw_clk fw_zero fw_zero fw_r15 fw_n15 fw_ff
 afw16 fw_r15 fw_clk fw_zero fw_zero fw_r16 fw_n16 fw_ff
 afwgo [fw_r16 fw_late] fw_go fw_gate
 afwsleep fw_one fw_go fw_zero fw_wake fw_sleep fw_sleepb fw_ff
-afwoff [fw_sleep fw_refoff] fw_off fw_and
+afwoff fw_sleep fw_off fw_hold
 afwstop fw_off fw_clkb fw_zero fw_refon fw_stop fw_stopb fw_ff
 afwout [fw_sleep fw_stop] [sleep ref_stop] fw_dac
 

@@ -77,8 +77,8 @@ def figures(columns, vdd, vddd, reference_in_sleep=True, result=None):
     stopped = max(moment for moment in reference if moment < wake - 1e-6)
     restarted = m.first_after(reference, stopped + 1e-6)
     if reference_in_sleep:
-        running_from = max(sleep + 1e-6, stopped - 1.2e-6)
-        running_to = stopped - 0.2e-6
+        running_from = sleep + 0.5e-6
+        running_to = stopped - 0.1e-6
         if running_to - running_from < 0.5e-6:
             raise m.MeasureError("the reference stops too soon in the sleep to measure its current")
         result["sleep_current_ua"] = -m.average(time, columns["i(vdda)"], running_from, running_to) * 1e6

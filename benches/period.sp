@@ -2,9 +2,10 @@
 
 .include $ROOT/spice/lipclk_core.spice
 
-* vctrl0 is near the tt lock point of the line, so a mismatch sample settles well before the
-* 12 measured periods that end the run
-.param vctrl0=0.87 tstart=22n tend=300n tstep=1n
+* vctrl0 sits about 22 mV under the tt lock point, since the line's start kicks vctrl up through
+* its gates, so a mismatch sample settles before the 8 measured periods that end the run.
+* With no maximum step it runs as the loop bench does.
+.param vctrl0=0.852 tstart=22n tend=200n tstep=1n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

@@ -8,7 +8,7 @@ import measure as m
 
 COLUMNS = ["v(clk_buf)", "v(xcore.d0b)", "v(xcore.d8b)", "v(xcore.vctrl)"]
 REFERENCE_PERIOD = 10e-9
-WINDOW_PERIODS = 12
+WINDOW_PERIODS = 8
 
 
 def figures(columns, vdd):

@@ -5,11 +5,11 @@ array set size {
     starve_p         {2    0.25}
     switch_p         {3.3  0.18}
     switch_n         {0.42 0.15}
-    starve_n         {2    2}
+    starve_n         {3    2}
     diode_p          {1    0.25}
     diode_switch_p   {1.5  0.25}
     branch_n         {1    0.15}
-    branch_starve_n  {2    2}
+    branch_starve_n  {3    2}
     reset_p          {0.42 0.25}
     hold_n           {0.42 0.15}
     inverse_p        {0.84 0.15}

@@ -11,7 +11,7 @@ import measure as m
 VDD = 1.8
 EDGE = 100e-12
 POR, READY, SLEEP, WAKE, RELOCKED = 23e-9, 523e-9, 702e-9, 21502e-9, 21702e-9
-REF_OFF, REF_ON = 3007.5e-9, 21407.5e-9
+REF_OFF, REF_ON = 1907.5e-9, 21407.5e-9
 
 
 def step(moment, rising):

@@ -48,7 +48,7 @@ def test_known_answers_both_orders():
 
 def test_short_record_fails():
     with pytest.raises(m.MeasureError):
-        period_post.figures(synthetic((2.5e-9,), 0.0, stop=100e-9), VDD)
+        period_post.figures(synthetic((2.5e-9,), 0.0, stop=80e-9), VDD)
 
 
 def test_missing_column_fails(tmp_path, monkeypatch):

@@ -35,12 +35,12 @@ C {lab_pin.sym} 20 -130 0 1 {name=l16 lab=out}
 C {lab_pin.sym} 20 -70 0 1 {name=l17 lab=nx}
 C {lab_pin.sym} 20 -100 0 1 {name=l18 lab=vssa}
 T {Narrow switch, so the pull-down path lets go early on a falling input} 70 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M4 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l19 lab=vctrl}
 C {lab_pin.sym} 20 -30 0 1 {name=l20 lab=nx}
 C {lab_pin.sym} 20 30 0 1 {name=l21 lab=vssa}
 C {lab_pin.sym} 20 0 0 1 {name=l22 lab=vssa}
-T {Starving NMOS, W L = 4 um2 for matching; the pump replica copies it} 70 -20 0 0 0.2 0.2 {}
+T {Starving NMOS, W L = 6 um2 for matching and W 3 for the drawn line's wiring load at slow; the pump replica copies it} 70 -20 0 0 0.2 0.2 {}
 T {Gated bias branch} 500 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M5 L=0.25 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -300 0 0 {name=l23 lab=vbp}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 720 -130 0 1 {name=l32 lab=vbp}
 C {lab_pin.sym} 720 -70 0 1 {name=l33 lab=nb}
 C {lab_pin.sym} 720 -100 0 1 {name=l34 lab=vssa}
 T {Branch gate, on while the input is low} 770 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M8 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M8 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 0 0 0 {name=l35 lab=vctrl}
 C {lab_pin.sym} 720 -30 0 1 {name=l36 lab=nb}
 C {lab_pin.sym} 720 30 0 1 {name=l37 lab=vssa}
