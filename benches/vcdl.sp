@@ -67,7 +67,7 @@ let vdd_v = 0
 let vh = 0
 let vtp = 0
 let tline = 10n
-let window = 40n
+let window = 25n
 let long = 100n
 let delay_vmax = 0
 let delay_v05 = 0
@@ -101,16 +101,17 @@ let vtp = vdd_v - v(vtpn)
 
 * line delay at vctrl = VDD, one edge
 alter vctl dc = $&vdd_v
-tran 10p 30n
+tran 10p 20n
 meas tran r0 when v(xline.t0)=$&vh rise=1
 meas tran r8 when v(xline.t8)=$&vh rise=1
 let delay_vmax = r8 - r0
 let vhi = vdd_v
 let ghi = 1/delay_vmax - 1/tline
 
-* line delay at vctrl = 0.5 V, one edge over a long window
+* line delay at vctrl = 0.5 V, one edge over a long window; the row only asks for 12.5 ns
+* or more, so a 100 ps step is fine
 alter vctl dc = 0.5
-tran 10p 105n
+tran 10p 105n 0 100p
 meas tran top8 max v(xline.t8) from=0 to=105n
 if top8 > vh
   meas tran r0 when v(xline.t0)=$&vh rise=1
@@ -123,12 +124,13 @@ end
 let vlo = 0.5
 let glo = 1/delay_v05 - 1/tline
 
-* regula falsi (Illinois) on 1/delay - 1/T, one edge per try
+* Regula falsi (Illinois) on 1/delay - 1/T, one edge per try. The periodic run below corrects
+* the lock point from the slope, so the search stops at 20 ps and uses a 50 ps step.
 while k < 10
   let vtry = vlo - glo*(vhi - vlo)/(ghi - glo)
   alter vctl dc = $&vtry
-  tran 10p 50n
-  meas tran top8 max v(xline.t8) from=0 to=50n
+  tran 10p 30n 0 50p
+  meas tran top8 max v(xline.t8) from=0 to=30n
   if top8 > vh
     meas tran r0 when v(xline.t0)=$&vh rise=1
     meas tran r8 when v(xline.t8)=$&vh rise=1
@@ -137,7 +139,7 @@ while k < 10
     let dtry = window
   end
   let gtry = 1/dtry - 1/tline
-  if abs(dtry - tline) < 2p
+  if abs(dtry - tline) < 20p
     let k = 10
   else
     if gtry > 0
@@ -163,13 +165,13 @@ let vlock = vtry
 * slope near lock, central difference over +-15 mV
 let vkd = vlock - 15m
 alter vctl dc = $&vkd
-tran 10p 50n
+tran 10p 25n
 meas tran r0 when v(xline.t0)=$&vh rise=1
 meas tran r8 when v(xline.t8)=$&vh rise=1
 let dminus = r8 - r0
 let vkd = vlock + 15m
 alter vctl dc = $&vkd
-tran 10p 50n
+tran 10p 25n
 meas tran r0 when v(xline.t0)=$&vh rise=1
 meas tran r8 when v(xline.t8)=$&vh rise=1
 let dplus = r8 - r0
@@ -279,18 +281,19 @@ echo "line_delay_ns = $&line_delay_ns"
 echo "line_power_uw = $&line_power_uw"
 echo "vtp_v = $&vtp_v"
 
-* lowest vctrl at which the 100 MHz reference still reaches t8 with full swing, bisection
-* between 0.45 V and the lock point to about 8 mV; t8 is judged over the last three periods,
-* and a pass or fail needs no 10 ps step
+* Lowest vctrl at which the 100 MHz reference still reaches t8 with full swing, bisection
+* between 0.2 V under the lock point and the lock point to about 6 mV. t8 is judged over the
+* last two periods, and a pass or fail needs no 10 ps step.
 let fhi = vlock
+let flo = vlock - 0.2
 let v10 = 0.1*vdd_v
 let v90 = 0.9*vdd_v
-while fk < 6
+while fk < 5
   let ftry = (flo + fhi)/2
   alter vctl dc = $&ftry
-  tran 100p 80n
-  meas tran top8 max v(xline.t8) from=50n to=80n
-  meas tran bot8 min v(xline.t8) from=50n to=80n
+  tran 100p 60n
+  meas tran top8 max v(xline.t8) from=40n to=60n
+  meas tran bot8 min v(xline.t8) from=40n to=60n
   if top8 > v90 & bot8 < v10
     let fhi = ftry
   else

@@ -3,9 +3,10 @@
 ## What failed
 Below a certain vctrl the line passes no edge, and a gap in the reference with DN held can pull
 vctrl under it (about 30 mV for each missing period at slow). benches/vcdl.sp now finds that
-floor by bisection between 0.45 V and the lock point (six steps, about 8 mV), judging whether t8
-still swings from under 10% to over 90% of VDD in the last three periods of an 80 ns run with the
-100 MHz reference. It prints vctrl_floor_v and vctrl_floor_margin_v, the lock point minus the
+floor by bisection between 0.2 V under the lock point and the lock point (five steps, about
+6 mV), judging whether t8 still swings from under 10% to over 90% of VDD in the last two
+periods of a 60 ns run with the 100 MHz reference. A floor more than 0.2 V down would be printed
+as a margin of 0.194 V. It prints vctrl_floor_v and vctrl_floor_margin_v, the lock point minus the
 floor. The aim is a margin of at least 0.15 V at every corner.
 
 ## Figures
@@ -18,8 +19,52 @@ From `signoff sim signoff/lipclk.toml vcdl --corner C` on the schematics:
 | tt | branch NMOS W 1, L 1 | 0.909 V | 0.823 V | 0.086 V |
 | slow | branch NMOS W 1, L 1 | 0.961 V | 0.881 V | 0.080 V |
 
+## Cause
+The line dies from the pull-down side. Hand-run decks of refin and vcdl at tt (run.sp and
+cells.spice from the vcdl run, vctrl fixed, 100 MHz reference, 80 ns, 10 ps step) show that
+every even tap (t2, t4, t6, t8) stops short of 0 V while the odd taps swing fully:
+
+| vctrl | t2 low level | t8 low level | t1 high time | t8 high time |
+|---|---|---|---|---|
+| 0.85 V | 0.06 V | 0.06 V | 4.60 ns | 5.44 ns |
+| 0.83 V | 0.13 V | 0.32 V | 4.49 ns | 6.42 ns |
+
+An even stage must pull its output down while its input (an odd tap) is high, and that high
+phase is short for two reasons. The pre-stage sees the sharp line_in, so its pull-down is slower
+than its pull-up (1.69 ns against 1.35 ns at 0.83 V) and t0 is low for only 4.65 ns. Stage 1
+then takes another 0.16 ns off, because inside the line P is larger than N. At 0.83 V the
+starved pull-down needs 2.0 ns from VDD/2 to 10% of VDD, and the input starts to fall about
+2.9 ns after the output crossed VDD/2. The narrow pull-down switch lets go as the input falls,
+and the node between the starving PMOS and the switch, which the rising input bootstraps to
+2.0 V, empties into the output as soon as the falling input turns the switch on. The output
+stalls at 0.13 V. A stage whose output starts its rise from there rises early, so the even
+taps' low phases shrink from stage to stage (t2 4.50 ns, t8 3.59 ns).
+
+Every part of this scales with the pull-down current, so the line tolerates only about 1.3
+times its lock-point stage delay. With the lock point 0.38 V above the starving NMOS threshold
+at tt the current falls by that factor within about 40 mV. A margin of 0.1 V would need about
+half the relative gain, which needs a lock point above VDD - 0.65 V.
+
+## Attempts
+Floors from hand decks at tt, vctrl stepped down from 0.90 V with the same full-swing test as
+the bench (`ngspice -b` on run.sp with cells.spice edited, 70 ns, 100 ps step):
+
+| Line | Delay at 0.90 V | Last passing vctrl | Result |
+|---|---|---|---|
+| sizes in the schematics | 8.80 ns | 0.86 V (0.84 V gives 0.12 V low level) | reference |
+| starving PMOS and switch swapped, switch at the supply | 9.39 ns | 0.82 V | floor 20 mV lower, lock about 10 mV higher |
+| pull-down switch M3 at W 0.84 | | dead at 0.80 V (t4 stuck) | t0 high time 5.71 ns, worse |
+| en-gated NMOS W 0.42, L 12 beside the starving and branch NMOS | 4.89 ns | 0.78 V | lock near 0.66 V, under its own floor |
+| the same at L 8 | 5.27 ns | 0.75 V | lock under 0.66 V, under its own floor |
+
+The swapped order gains about 30 mV of margin but brings back the floating node after a stop
+that line-idle-switch-node.md removed (35 ps of idle shift), so it is not taken. The fixed
+current lowers the gain but spreads the stages' P and N apart as vctrl falls, and the taps lose
+their swing before the lock point.
+
 ## Status
-Open at every corner. The cause is not found yet. Note that the first line's floor at slow was
-about 0.74 V against a lock point near 0.87 V, so the resized line lost margin. The next step is
-to look at the tap high times just above the floor, where the alternating P and N stage delays
-could eat the 5 ns pulse before it reaches t8.
+Open at every corner, the sizes are unchanged. The bench with a bracket of 0.2 V under the lock
+point (`signoff sim signoff/lipclk.toml vcdl --corner tt`) gives a floor of 0.838 V against a
+lock point of 0.876 V (margin 0.038 V). Widening the margin needs a stage whose output edge is
+short against its delay, for example a starved inverter followed by a plain one, so that the
+line tolerates a larger factor on the current.
