@@ -105,11 +105,12 @@ let vdd_v = v(vdda)
 let vh = vdd_v/2
 let vhi = vdd_v
 
-* vctrl for a 10 ns line, regula falsi on the first reference edge
+* vctrl for a 10 ns line, regula falsi on the first reference edge. Every later run uses the
+* same vctrl, so a 50 ps step is close enough here.
 while k < 8
   let vtry = vlo - glo*(vhi - vlo)/(ghi - glo)
   alter vctl dc = $&vtry
-  tran 10p 35n
+  tran 10p 35n 0 50p
   meas tran top8 max v(xline.t8) from=0 to=35n
   if top8 > vh
     meas tran r0 when v(xline.t0)=$&vh rise=1
@@ -181,7 +182,9 @@ reset
 option trtol=1
 alter vctl dc = $&vtry
 let restart = 20.0353u
-tran 10p 20.07u 0 500p
+* nothing moves during the stop, so the step may grow to 10 ns there; the truncation-error
+* limit still sets it around the edges
+tran 10p 20.07u 0 10n
 meas tran dfall trig v(xline.t0) val=$&vh fall=1 td=$&restart targ v(xline.t8) val=$&vh fall=1 td=$&restart
 meas tran drise trig v(xline.t0) val=$&vh rise=1 td=$&restart targ v(xline.t8) val=$&vh rise=1 td=$&restart
 meas tran dlow trig v(xline.t8) val=$&vh fall=1 td=$&restart targ v(xline.t8) val=$&vh rise=1 td=$&restart
