@@ -19,12 +19,12 @@ C {lab_pin.sym} 320 30 0 1 {name=l2 lab=enb}
 C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=vdda}
 C {lab_pin.sym} 320 0 0 1 {name=l4 lab=vdda}
 T {minimum} 340 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l5 lab=en}
 C {lab_pin.sym} 620 -30 0 1 {name=l6 lab=enb}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vssa}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vssa}
-T {minimum} 640 40 0 0 0.15 0.15 {}
+T {long L, it sits off across the supply in sleep} 640 40 0 0 0.15 0.15 {}
 T {replica branch, sets vbp} 0 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 220 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 220 0 0 {name=l9 lab=enb}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1480 220 0 0 {name=l25 lab=vctrl}
 C {lab_pin.sym} 1520 190 0 1 {name=l26 lab=vbp}
 C {lab_pin.sym} 1520 250 0 1 {name=l27 lab=ra4}
 C {lab_pin.sym} 1520 220 0 1 {name=l28 lab=vssa}
-T {copy of the line's starving device} 1540 260 0 0 0.15 0.15 {}
+T {copy of the line's starving device, with M37 sets twice the line current} 1540 260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 220 0 0 {name=l29 lab=en}
 C {lab_pin.sym} 1820 190 0 1 {name=l30 lab=ra4}
@@ -135,13 +135,13 @@ C {lab_pin.sym} 1180 660 0 0 {name=l77 lab=vctrl}
 C {lab_pin.sym} 1220 630 0 1 {name=l78 lab=vbpc}
 C {lab_pin.sym} 1220 690 0 1 {name=l79 lab=rd1}
 C {lab_pin.sym} 1220 660 0 1 {name=l80 lab=vssa}
-T {quarter replica, keeps this bias out of the cascode loop} 1240 700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 660 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {quarter replica with M38, keeps this bias out of the cascode loop} 1240 700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 660 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 660 0 0 {name=l81 lab=en}
 C {lab_pin.sym} 1520 630 0 1 {name=l82 lab=rd1}
 C {lab_pin.sym} 1520 690 0 1 {name=l83 lab=vssa}
 C {lab_pin.sym} 1520 660 0 1 {name=l84 lab=vssa}
-T {enable} 1540 700 0 0 0.15 0.15 {}
+T {enable, long L because it holds the supply in sleep} 1540 700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=M22 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 660 0 0 {name=l85 lab=vbpc}
 C {lab_pin.sym} 1820 690 0 1 {name=l86 lab=vbpc}
@@ -235,3 +235,22 @@ C {lab_pin.sym} 1520 1290 0 1 {name=l142 lab=d1}
 C {lab_pin.sym} 1520 1350 0 1 {name=l143 lab=vssa}
 C {lab_pin.sym} 1520 1320 0 1 {name=l144 lab=vssa}
 T {enable, wide for low drop} 1540 1360 0 0 0.15 0.15 {}
+T {second replica copies} 0 1540 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1540 0 0 {name=M37 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1540 0 0 {name=l145 lab=vctrl}
+C {lab_pin.sym} 320 1510 0 1 {name=l146 lab=vbp}
+C {lab_pin.sym} 320 1570 0 1 {name=l147 lab=ra4}
+C {lab_pin.sym} 320 1540 0 1 {name=l148 lab=vssa}
+T {second line copy, pump current at lock 10 to 30 uA and a shorter tail after the switch opens} 340 1580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1540 0 0 {name=M38 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1540 0 0 {name=l149 lab=vctrl}
+C {lab_pin.sym} 620 1510 0 1 {name=l150 lab=vbpc}
+C {lab_pin.sym} 620 1570 0 1 {name=l151 lab=rd1}
+C {lab_pin.sym} 620 1540 0 1 {name=l152 lab=vssa}
+T {keeps the cascode bias at the doubled current} 640 1580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=M39 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1540 0 0 {name=l153 lab=vctrl}
+C {lab_pin.sym} 920 1510 0 1 {name=l154 lab=en}
+C {lab_pin.sym} 920 1570 0 1 {name=l155 lab=en}
+C {lab_pin.sym} 920 1540 0 1 {name=l156 lab=vssa}
+T {charge dummy: its channel forms as en falls and takes back what the replica gates give up, W 3 um nulls the step at tt} 940 1580 0 0 0.15 0.15 {}
