@@ -1,4 +1,4 @@
-* cp: pump currents, offset at equal edges, sleep leakage and preset time
+* cp: pump at the line's lock point, equal-edge offset, sleep leakage and current, enable step, preset time
 
 * tap buffer copy, as the line drives the detector
 .subckt tapbuf a y vdda vssa
@@ -8,21 +8,47 @@ xp2 y m vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15
 xn2 y m vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends
 
-vdda vdda 0 {vdd}
+* the line's 20 starving gates on vctrl, pre-stage, eight stages and dummy, two each
+.subckt lineload vctrl vssa
+xg1 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg2 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg3 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg4 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg5 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg6 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg7 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg8 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg9 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg10 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg11 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg12 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg13 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg14 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg15 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg16 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg17 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg18 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg19 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg20 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+.ends
 
-* leakage is read in pA, so the junction conductance floor is lowered
-.options gmin=1e-15
+* supplies: pfd, pump and filter each on their own, so their sleep currents can be read apart
+vdda vdda 0 {vdd}
+vcp vddcp 0 {vdd}
+vlf vddlf 0 {vdd}
+vbuf vddbuf 0 {vdd}
 vddd vddd 0 {vddd}
+
 
 * 50 ohm sources with 100 ps edges, altered per run
 vref refs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rref refs refr 50
 vfb fbs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rfb fbs fbr 50
-xbr refr refi vdda 0 tapbuf
-xbr2 refi ref vdda 0 tapbuf
-xbf fbr fbi vdda 0 tapbuf
-xbf2 fbi fb vdda 0 tapbuf
+xbr refr refi vddbuf 0 tapbuf
+xbr2 refi ref vddbuf 0 tapbuf
+xbf fbr fbi vddbuf 0 tapbuf
+xbf2 fbi fb vddbuf 0 tapbuf
 
 * controller outputs through kit buffers
 ven ens 0 pwl(0 0 1n 0 1.1n {vddd})
@@ -31,235 +57,169 @@ vpre pres 0 0
 xpre pres 0 0 vddd vddd preset sky130_fd_sc_hd__buf_2
 
 xpfd ref fb en up upb dn dnb vdda 0 pfd
-* own supply, so the pump's bias power can be read alone
-vcp vddcp 0 {vdd}
 xdut up upb dn dnb en vctrl vddcp 0 cp
-xlf vctrl preset vdda 0 lf
+xlf vctrl preset vddlf 0 lf
+xload vctrl 0 lineload
 
-* vctrl is held through a resistor; the pump's net current is read in vhold
+* vctrl is held through 10 ohm while the bench switch is closed; the net current is read in vhold
 vhold hold 0 0.8
-rhold hold vctrl 1k
+rhold hold hsw 10
+vsw swc 0 1
+sw1 hsw vctrl swc 0 benchsw
+.model benchsw sw(vt=0.5 vh=0.1 ron=1 roff=1e16)
 
-.save v(vdda) v(vctrl) v(up) v(dn) v(preset) i(vhold) i(vcp)
+* the line on its own vctrl, for the lock point search
+vline vline 0 0.8
+vlin lins 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0)
+rlin lins lin 50
+xline lin vline vddbuf t0b t1b t2b t3b t4b t5b t6b t7b t8b d0b d5b d6b d8b vddbuf 0 vcdl
+
+.save v(vdda) v(vctrl) v(preset) v(d0b) v(d8b) i(vhold) i(vcp) i(vlf) i(vdda)
 .tran 5p 100n
 
 .control
 set num_threads=1
 op
 let vs = v(vdda)
+set vsup = "$&vs"
+let half = vs / 2
+set vhalf = "$&half"
 let lo = 0.5
 let hi = vs - 0.65
 let mid = (lo + hi) / 2
-set vsup = "$&vs"
 set vlo = "$&lo"
 set vmid = "$&mid"
 set vhi = "$&hi"
-alter rhold r = 10
 
-* dn current alone: one arming ref edge, then fb sets dn and nothing resets it
-alter @vfb[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 1 ]
-alter vhold dc = $vsup
-tran 50p 40n
-meas tran idtop avg i(vhold) from=30n to=40n
-let itop = -idtop
-set itops = "$&itop"
-
-* vctrl where the dn current is 10 uA, nine bisection steps between 0.5 V and VDD
-if $itops < 10e-6
-  echo "note: dn current stays below 10 uA up to VDD, so the 10 uA point is taken at VDD"
-  set p0 = $vsup
-else
-  set vbot = 0.5
-  set vtop = $vsup
-  repeat 9
-    let vtry = ($vbot + $vtop) / 2
-    set vtrys = "$&vtry"
-    alter vhold dc = $vtrys
-    tran 50p 40n
-    meas tran idtry avg i(vhold) from=30n to=40n
-    let itry = -idtry
-    if itry < 10e-6
-      set vbot = $vtrys
-    else
-      set vtop = $vtrys
-    end
+* lock point: vctrl where the line delay t0 to t8 is one reference period, eight bisection steps;
+* the search starts at 0.6 V, above the line's dead zone at every corner
+set vbot = 0.6
+set vtop = $vsup
+repeat 8
+  let vtry = ($vbot + $vtop) / 2
+  set vtrys = "$&vtry"
+  alter vline dc = $vtrys
+  tran 10p 50n
+  let t0 = -1
+  meas tran t0 when v(d0b)=$vhalf rise=1
+  let delay = 1
+  if t0 > 0
+    let t8 = 1
+    meas tran t8 when v(d8b)=$vhalf rise=1 from=$&t0
+    let delay = t8 - t0
   end
-  let vfound = ($vbot + $vtop) / 2
-  set p0 = "$&vfound"
+  if delay > 10e-9
+    set vbot = $vtrys
+  else
+    set vtop = $vtrys
+  end
+end
+let lockv = ($vbot + $vtop) / 2
+set vlock = "$&lockv"
+
+* line gain at the lock point
+let vkd = $vlock - 0.01
+set vkds = "$&vkd"
+alter vline dc = $vkds
+tran 10p 50n
+meas tran t0 when v(d0b)=$vhalf rise=1
+meas tran t8 when v(d8b)=$vhalf rise=1 from=$&t0
+let dlow = t8 - t0
+set dlows = "$&dlow"
+let vkd = $vlock + 0.01
+set vkds = "$&vkd"
+alter vline dc = $vkds
+tran 10p 50n
+meas tran t0 when v(d0b)=$vhalf rise=1
+meas tran t8 when v(d8b)=$vhalf rise=1 from=$&t0
+let kd = ($dlows - (t8 - t0)) / 0.02 * 1e9
+set kds = "$&kd"
+
+* the line is kept still from here on
+alter @vlin[pwl] = [ 0 0 1 0 ]
+
+* at lock and 10 mV either side: up and dn DC currents, then net charge per cycle at equal edges
+let pt = $vlock - 0.01
+set p0 = "$&pt"
+set p1 = $vlock
+let pt = $vlock + 0.01
+set p2 = "$&pt"
+set iups = ( )
+set idns = ( )
+set offsets = ( )
+foreach pts $p0 $p1 $p2
+  alter vhold dc = $pts
+
+  * up alone: fb never rises
+  alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
+  alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
+  tran 50p 40n
+  meas tran iu avg i(vhold) from=30n to=40n
+
+  * dn alone: one arming ref edge, then fb sets dn and nothing resets it
+  alter @vfb[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
+  alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 1 ]
+  set ius = "$&iu"
+  tran 50p 40n
+  meas tran id avg i(vhold) from=30n to=40n
+  set ids = "$&id"
+
+  alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
+  tran 5p 62n
+  meas tran qn integ i(vhold) from=41n to=61n
+  let off = qn / 2 / (($ius - $ids) / 2) * 1e12
+  set iups = ( $iups $ius )
+  set idns = ( $idns $ids )
+  set offsets = ( $offsets "$&off" )
 end
 
-* vctrl where the dn current is 20 uA, nine bisection steps between 0.5 V and VDD
-if $itops < 20e-6
-  echo "note: dn current stays below 20 uA up to VDD, so the 20 uA point is taken at VDD"
-  set p1 = $vsup
-else
-  set vbot = 0.5
-  set vtop = $vsup
-  repeat 9
-    let vtry = ($vbot + $vtop) / 2
-    set vtrys = "$&vtry"
-    alter vhold dc = $vtrys
-    tran 50p 40n
-    meas tran idtry avg i(vhold) from=30n to=40n
-    let itry = -idtry
-    if itry < 20e-6
-      set vbot = $vtrys
-    else
-      set vtop = $vtrys
-    end
-  end
-  let vfound = ($vbot + $vtop) / 2
-  set p1 = "$&vfound"
-end
-
-* vctrl where the dn current is 30 uA, nine bisection steps between 0.5 V and VDD
-if $itops < 30e-6
-  echo "note: dn current stays below 30 uA up to VDD, so the 30 uA point is taken at VDD"
-  set p2 = $vsup
-else
-  set vbot = 0.5
-  set vtop = $vsup
-  repeat 9
-    let vtry = ($vbot + $vtop) / 2
-    set vtrys = "$&vtry"
-    alter vhold dc = $vtrys
-    tran 50p 40n
-    meas tran idtry avg i(vhold) from=30n to=40n
-    let itry = -idtry
-    if itry < 30e-6
-      set vbot = $vtrys
-    else
-      set vtop = $vtrys
-    end
-  end
-  let vfound = ($vbot + $vtop) / 2
-  set p2 = "$&vfound"
-end
-
-* DC currents at the three lock points: up alone (fb never rises), then dn alone
-alter vhold dc = $p0
-alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-tran 50p 40n
-meas tran iu avg i(vhold) from=30n to=40n
-set iup0 = "$&iu"
-alter @vfb[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 1 ]
-tran 50p 40n
-meas tran id avg i(vhold) from=30n to=40n
-let idp = -id
-set idn0 = "$&idp"
-
-alter vhold dc = $p1
-alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-tran 50p 40n
-meas tran iu avg i(vhold) from=30n to=40n
-set iup1 = "$&iu"
-alter @vfb[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 1 ]
-tran 50p 40n
-meas tran id avg i(vhold) from=30n to=40n
-let idp = -id
-set idn1 = "$&idp"
-
-alter vhold dc = $p2
-alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-tran 50p 40n
-meas tran iu avg i(vhold) from=30n to=40n
-set iup2 = "$&iu"
-alter @vfb[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 1 ]
-tran 50p 40n
-meas tran id avg i(vhold) from=30n to=40n
-let idp = -id
-set idn2 = "$&idp"
-
-* DC currents at mid-window, VDD - 0.65 V and VDD
-alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-alter vhold dc = $vmid
-tran 50p 40n
-meas tran iu avg i(vhold) from=30n to=40n
-set iumid = "$&iu"
-alter vhold dc = $vhi
-tran 50p 40n
-meas tran iu avg i(vhold) from=30n to=40n
-set iuhi = "$&iu"
-alter @vfb[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 1 ]
-alter vhold dc = $vmid
-tran 50p 40n
-meas tran id avg i(vhold) from=30n to=40n
-let idp = -id
-set idmid = "$&idp"
-alter vhold dc = $vhi
-tran 50p 40n
-meas tran id avg i(vhold) from=30n to=40n
-let idp = -id
-set idhi = "$&idp"
-alter vhold dc = $vsup
-tran 50p 40n
-meas tran id avg i(vhold) from=30n to=40n
-let idp = -id
-set idvdd = "$&idp"
-
-* bias power: en high, no detector edges, vctrl at the 20 uA point
+* bias power: en high, no detector edges, at lock
 alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
 alter @vref[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
-alter vhold dc = $p1
+alter vhold dc = $vlock
 tran 50p 40n
 meas tran isup avg i(vcp) from=30n to=40n
 let pw = -isup * $vsup * 1e6
 set biaspw = "$&pw"
 
-* equal edges: net charge per cycle over the mean pump current
-alter rhold r = 1k
-alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-alter @vfb[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
-alter vhold dc = $p0
-tran 5p 100n
-meas tran qn integ i(vhold) from=41n to=91n
-let off = qn / 5 / (($iup0 + $idn0) / 2) * 1e12
-set off0 = "$&off"
+* enable step: en rises at 5 ns, vctrl floats on the filter from 60 ns, en falls at 100 ns and
+* rises again at 350 ns; no detector edges, so the detector stays disarmed
+alter @vsw[pwl] = [ 0 1 60n 1 60.1n 0 ]
+alter @ven[pwl] = [ 0 0 5n 0 5.1n $vsup 100n $vsup 100.1n 0 350n 0 350.1n $vsup ]
+tran 200p 600n
+meas tran vbefore avg v(vctrl) from=90n to=100n
+meas tran vasleep avg v(vctrl) from=300n to=350n
+meas tran vawake avg v(vctrl) from=550n to=600n
+meas tran icpsl avg i(vcp) from=250n to=350n
+meas tran ilfsl avg i(vlf) from=250n to=350n
+meas tran ipfdsl avg i(vdda) from=250n to=350n
+let stepmv = (vasleep - vbefore) * 1e3
+let returnmv = (vawake - vbefore) * 1e3
+set steps = "$&stepmv"
+set returns = "$&returnmv"
+let slua = -(icpsl + ilfsl) * 1e6
+let sluapfd = -ipfdsl * 1e6
+set cpsleep = "$&slua"
+set pfdsleep = "$&sluapfd"
 
-alter vhold dc = $p1
-tran 5p 100n
-meas tran qn integ i(vhold) from=41n to=91n
-let off = qn / 5 / (($iup1 + $idn1) / 2) * 1e12
-set off1 = "$&off"
-
-alter vhold dc = $p2
-tran 5p 100n
-meas tran qn integ i(vhold) from=41n to=91n
-let off = qn / 5 / (($iup2 + $idn2) / 2) * 1e12
-set off2 = "$&off"
-
-* sleep: detector, pump and preset off
+* sleep leakage onto vctrl, held again: detector, pump and preset off
+* leakage is read in fA at slow, so the junction floor and the current tolerance are lowered here
+* only; with them from the start several operating points fell back to a transient one at slow
+option gmin=1e-15 abstol=1e-16
+alter @vsw[pwl] = [ 0 1 1 1 ]
 alter @ven[pwl] = [ 0 0 1 0 ]
-alter vhold dc = $vlo
-tran 100p 200n
-meas tran il avg i(vhold) from=150n to=200n
-let lk = il * 1e12
-set leak0 = "$&lk"
+set leaks = ( )
+foreach lvs $vlo $vmid $vhi
+  alter vhold dc = $lvs
+  tran 1n 200n
+  meas tran il avg i(vhold) from=150n to=200n
+  let lk = il * 1e12
+  set leaks = ( $leaks "$&lk" )
+end
 
-alter vhold dc = $vmid
-tran 100p 200n
-meas tran il avg i(vhold) from=150n to=200n
-let lk = il * 1e12
-set leak1 = "$&lk"
-
-alter vhold dc = $vhi
-tran 100p 200n
-meas tran il avg i(vhold) from=150n to=200n
-let lk = il * 1e12
-set leak2 = "$&lk"
-
-* preset from an empty filter, held near 0 V through 10 Mohm until then
-alter rhold r = 10meg
+* preset from an empty filter with the line load; the bench switch lets go as preset rises
 alter vhold dc = 0
+alter @vsw[pwl] = [ 0 1 5n 1 5.1n 0 ]
 alter @vpre[pwl] = [ 0 0 5n 0 5.1n $vsup ]
 tran 10p 60n
 let vtop = $vsup - 0.05
@@ -269,26 +229,23 @@ meas tran tp1 when v(vctrl)=$&vtop rise=1
 let preset_ns = (tp1 - tp0) * 1e9
 
 * figures; mismatch and offset keep the sign of the worst magnitude
-let lockv = vector(3)
+let points = vector(3)
 let iup = vector(3)
 let idn = vector(3)
 let offs = vector(3)
 let leak = vector(3)
-let lockv[0] = $p0
-let iup[0] = $iup0
-let idn[0] = $idn0
-let offs[0] = $off0
-let leak[0] = $leak0
-let lockv[1] = $p1
-let iup[1] = $iup1
-let idn[1] = $idn1
-let offs[1] = $off1
-let leak[1] = $leak1
-let lockv[2] = $p2
-let iup[2] = $iup2
-let idn[2] = $idn2
-let offs[2] = $off2
-let leak[2] = $leak2
+let points[0] = $p0
+let points[1] = $p1
+let points[2] = $p2
+let k = 0
+repeat 3
+  let word = k + 1
+  let iup[k] = $iups[$&word]
+  let idn[k] = -$idns[$&word]
+  let offs[k] = $offsets[$&word]
+  let leak[k] = $leaks[$&word]
+  let k = k + 1
+end
 let icp_ua = (iup + idn) / 2 * 1e6
 let mm = 200 * (iup - idn) / (iup + idn)
 let worst = 0
@@ -307,33 +264,39 @@ if abs(offs[2]) > abs(offs[worst])
   let worst = 2
 end
 let offset_ps = offs[worst]
-let vctrl_10u_v = lockv[0]
-let vctrl_30u_v = lockv[2]
-let icp_mid_ua = ($iumid + $idmid) / 2 * 1e6
-let icp_hi_ua = ($iuhi + $idhi) / 2 * 1e6
-let icp_vdd_ua = $idvdd * 1e6
+let offset_lock_ps = offs[1]
+let vctrl_lock_v = points[1]
+let icp_lock_ua = icp_ua[1]
+let kd_ns_per_v = $kds
 let bias_power_uw = $biaspw
+let vctrl_step_mv = $steps
+let vctrl_return_mv = $returns
+let sleep_ua = $cpsleep
+let pfd_sleep_ua = $pfdsleep
 let leak_pa = leak[1]
 let leak_min_pa = vecmin(leak)
 let leak_max_pa = vecmax(leak)
 let k = 0
 repeat 3
-  let lv = lockv[k]
+  let lv = points[k]
   let lc = icp_ua[k]
   let lm = mm[k]
   let lq = offs[k]
-  echo "lock point $&k: vctrl $&lv V, pump $&lc uA, mismatch $&lm %, offset $&lq ps"
+  echo "point $&k: vctrl $&lv V, pump $&lc uA, mismatch $&lm %, offset $&lq ps"
   let k = k + 1
 end
-echo "sleep leakage in pA at 0.5 V, mid-window and VDD - 0.65 V: $leak0 $leak1 $leak2"
-echo "vctrl_10u_v = $&vctrl_10u_v"
-echo "vctrl_30u_v = $&vctrl_30u_v"
-echo "icp_mid_ua = $&icp_mid_ua"
-echo "icp_hi_ua = $&icp_hi_ua"
-echo "icp_vdd_ua = $&icp_vdd_ua"
+echo "sleep leakage in pA at 0.5 V, mid-window and VDD - 0.65 V: $leaks"
+echo "vctrl_lock_v = $&vctrl_lock_v"
+echo "kd_ns_per_v = $&kd_ns_per_v"
+echo "icp_lock_ua = $&icp_lock_ua"
 echo "mismatch_pct = $&mismatch_pct"
 echo "offset_ps = $&offset_ps"
+echo "offset_lock_ps = $&offset_lock_ps"
 echo "bias_power_uw = $&bias_power_uw"
+echo "vctrl_step_mv = $&vctrl_step_mv"
+echo "vctrl_return_mv = $&vctrl_return_mv"
+echo "sleep_ua = $&sleep_ua"
+echo "pfd_sleep_ua = $&pfd_sleep_ua"
 echo "leak_pa = $&leak_pa"
 echo "leak_min_pa = $&leak_min_pa"
 echo "leak_max_pa = $&leak_max_pa"
