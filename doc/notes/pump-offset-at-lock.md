@@ -1,6 +1,6 @@
 # Pump offset at the lock points
 
-The cp bench now judges offset and DC mismatch where the loop can lock, at the vctrl values that give 10, 20 and 30 uA of down current. The pump misses the 8 ps offset limit there. The bench gave these worst figures:
+The first cp bench judged offset and DC mismatch at the vctrl values that give 10, 20 and 30 uA of down current. The pump missed the 8 ps offset limit there. The bench gave these worst figures:
 
 | Corner | vctrl at 10 uA | vctrl at 30 uA | offset_ps | mismatch_pct |
 |---|---|---|---|---|
@@ -31,3 +31,26 @@ An NMOS diode in series with the up clamp, meant to stop the node just short of 
 The pump is therefore unchanged. A clamp needs more room between vbp and vbpc than a PMOS threshold of 1.0 V leaves at 1.8 V, so the up bias (source and cascode sizes, and the vbpc diode) has to be reworked first.
 
 The sign-off run of the cp bench also notes that one of its operating points converged only through ngspice's transient fallback, so a node may start unsettled. The figures above have not been checked against a run that starts from a settled state.
+
+## Doubled replica
+
+Two things were wrong with the figures above. The loop does not lock at the 10, 20 and 30 uA points but near 0.82 V at tt, 0.87 V at slow and 0.80 V at fast, where the pump gave only 7.6 uA at tt (below the 10 uA floor of the budget). And the 1 kohm that held vctrl in the equal-edge run let vctrl move by 10 mV during each DC run, so up and dn were judged at different vctrl. With the replica tracking vctrl that alone read as 12% of DC mismatch.
+
+Holding vctrl through 10 ohm instead, a hand-run deck (build/explore, equal edges through the tap buffers, five cycles) split the charge per cycle by side. At tt and 0.82 V the up source delivered 374 ps and the dn source 401 ps of equivalent charge for a 150 ps reset pulse, so most of each pulse is the tail after the switch opens, and the net was -25 ps.
+
+The tail is the charge on the source node (mostly the source device's own Cgs), so its time equivalent falls as the current rises. A second copy of the line's starving device in the replica (M37, and M38 beside the quarter replica M20 to keep the cascode bias) doubles the pump current at the same sizes. The same deck then gave:
+
+| Corner | vctrl | Icp | offset |
+|---|---|---|---|
+| tt | 0.82 V | 14.7 uA | +0.3 ps |
+| slow | 0.87 V | 14.7 uA | -2.4 ps |
+| fast | 0.80 V | 16.6 uA | +3.4 ps |
+| ff, 1.62 V, 85 C | 0.80 V | 16.0 uA | +12.8 ps |
+
+The offset moves by about 0.2 ps/mV at tt and 0.5 ps/mV at slow, so the cp bench now finds the lock point itself. It bisects the vctrl at which the line's delay from d0b to d8b is one reference period, and judges offset and DC mismatch there and 10 mV either side. The bench's figures at each corner are in the README table of the pump.
+
+## Loop against the bench
+
+The bench offset does not carry over to the loop with its sign. A hand copy of the period deck with mismatch switched off (MC_MM_SWITCH=0, tt, started at 0.82 V, 500 ns) settled at a mean static phase error of -16.5 ps with the old pump (still moving, -26 ps at 260 ns) and -20.4 ps with the doubled replica (flat from 220 ns on). The old pump's bench offset of -25 ps predicts +25 ps there. So about -20 ps comes from something that the equal-edge bench does not have.
+
+The d0b and d8b edges at the detector are the same in the loop (10 to 90% crossings within 1 ps of each other), so the tap buffers and the detector's input loads are not the cause. vctrl carries about 1 mV of ripple from the line's own switching in the loop, against a stiff vctrl in the bench, and the up side follows vctrl through vbp at once while the dn side follows through the NMOS reference branch. That accounts for a few ps at most by estimate and has not been run. The next run separates the line's vctrl from the pump's in a copy of the period deck.
