@@ -199,26 +199,28 @@ meas tran iline_sleep avg i(vline) from=10.03u to=20.03u
 meas tran iin_sleep avg i(vin) from=10.03u to=20.03u
 let sleep_stopped_a = -(iline_sleep + iin_sleep)
 
-* 20 us idle again, the reference running through it and vctrl on the filter alone
+* 2 us idle again, the reference running through it and vctrl on the filter alone; the
+* 20 us drift of vctrl is the loop bench's
 alterparam refrun=1
 alterparam rfilt=1e15
+alterparam tw=2u
 reset
 option trtol=1
 alter vctl dc = $&vtry
-tran 10p 20.07u 0 500p
-meas tran iline_sleep avg i(vline) from=10.03u to=20.03u
-meas tran iin_sleep avg i(vin) from=10.03u to=20.03u
+tran 10p 2.07u 0 500p
+meas tran iline_sleep avg i(vline) from=1.03u to=2.03u
+meas tran iin_sleep avg i(vin) from=1.03u to=2.03u
 let sleep_a = -(iline_sleep + iin_sleep)
 meas tran vrun avg v(vctrl) from=25.3n to=35.3n
 meas tran vsleep avg v(vctrl) from=0.335u to=1.035u
-meas tran vsleepend avg v(vctrl) from=19.3353u to=20.0353u
-meas tran vback avg v(vctrl) from=20.0453u to=20.0553u
+meas tran vsleepend avg v(vctrl) from=1.3353u to=2.0353u
+meas tran vback avg v(vctrl) from=2.0453u to=2.0553u
 let vctrl_run = vrun
 let vctrl_sleep = vsleep
 let vctrl_sleep_end = vsleepend
 let vctrl_back = vback
-meas tran mwake max v(line_in) from=20.0353u to=20.0398u
-meas tran msleep max v(line_in) from=40n to=20.03u
+meas tran mwake max v(line_in) from=2.0353u to=2.0398u
+meas tran msleep max v(line_in) from=40n to=2.03u
 let glitch_running = mwake
 let sleep_line_in = msleep
 

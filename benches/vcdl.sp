@@ -281,20 +281,22 @@ echo "line_delay_ns = $&line_delay_ns"
 echo "line_power_uw = $&line_power_uw"
 echo "vtp_v = $&vtp_v"
 
-* Lowest vctrl at which the 100 MHz reference still reaches t8 with full swing, bisection
-* between 0.2 V under the lock point and the lock point to about 6 mV. t8 is judged over the
-* last two periods, and a pass or fail needs no 10 ps step.
+* Lowest vctrl at which t0 still swings fully with the 100 MHz reference, bisection between
+* 0.35 V under the lock point and the lock point to about 11 mV. Below the point where t8 stops,
+* t0 keeps setting UP at the detector with no DN to reset it, so the loop climbs back; with t0
+* dead too, neither input moves. t0 is judged over the last two periods, and a pass or fail
+* needs no 10 ps step.
 let fhi = vlock
-let flo = vlock - 0.2
+let flo = vlock - 0.35
 let v10 = 0.1*vdd_v
 let v90 = 0.9*vdd_v
 while fk < 5
   let ftry = (flo + fhi)/2
   alter vctl dc = $&ftry
   tran 100p 60n
-  meas tran top8 max v(xline.t8) from=40n to=60n
-  meas tran bot8 min v(xline.t8) from=40n to=60n
-  if top8 > v90 & bot8 < v10
+  meas tran top0 max v(xline.t0) from=40n to=60n
+  meas tran bot0 min v(xline.t0) from=40n to=60n
+  if top0 > v90 & bot0 < v10
     let fhi = ftry
   else
     let flo = ftry
