@@ -56,13 +56,20 @@ loop: all
 	signoff sim signoff/lipclk.toml loop --corner tt
 
 # only SIGNOFF PASS is signed off; OPEN passes CI while every failure is on signoff/pending
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
+
 test: all
 	python3 -m pytest -q tests
 	$(MAKE) -s -C tb ctrl ctrl_reset
 	@mkdir -p $(BUILD)
-	@status=0; signoff run signoff/lipclk.toml 2>&1 | tee $(BUILD)/signoff.log || status=$$?; \
-	  echo; echo "signoff/pending:"; cat signoff/pending; \
-	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' && [ $$status -eq 0 ]
+	@status=0; for config in $(SIGNED); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee $(BUILD)/signoff.$$name.log || status=1; \
+	  tail -n 1 $(BUILD)/signoff.$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 # Sweeps outside CI; their results are recorded in doc/crossings.md and doc/long-runs.md
 crossings: all

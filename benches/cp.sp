@@ -10,26 +10,26 @@ xn2 y m vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
 
 * the line's 20 starving gates on vctrl, pre-stage, eight stages and dummy, two each
 .subckt lineload vctrl vssa
-xg1 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg2 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg3 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg4 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg5 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg6 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg7 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg8 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg9 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg10 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg11 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg12 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg13 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg14 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg15 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg16 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg17 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg18 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg19 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
-xg20 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2
+xg1 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg2 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg3 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg4 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg5 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg6 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg7 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg8 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg9 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg10 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg11 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg12 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg13 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg14 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg15 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg16 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg17 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg18 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg19 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
+xg20 vssa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2
 .ends
 
 * supplies: pfd, pump and filter each on their own, so their sleep currents can be read apart
@@ -70,7 +70,8 @@ sw1 hsw vctrl swc 0 benchsw
 
 * the line on its own vctrl, for the lock point search
 vline vline 0 0.8
-vlin lins 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0)
+* one falling edge, so d0b rises once and d8b rises one line delay later from a low start
+vlin lins 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rlin lins lin 50
 xline lin vline vddbuf t0b t1b t2b t3b t4b t5b t6b t7b t8b d0b d5b d6b d8b vddbuf 0 vcdl
 
@@ -92,23 +93,21 @@ set vmid = "$&mid"
 set vhi = "$&hi"
 
 * lock point: vctrl where the line delay t0 to t8 is one reference period, eight bisection steps;
-* the search starts at 0.6 V, above the line's dead zone at every corner
+* a pass or fail needs no fine step
 set vbot = 0.6
 set vtop = $vsup
 repeat 8
   let vtry = ($vbot + $vtop) / 2
   set vtrys = "$&vtry"
   alter vline dc = $vtrys
-  tran 10p 50n
-  let t0 = -1
+  tran 50p 30n
   meas tran t0 when v(d0b)=$vhalf rise=1
-  let delay = 1
-  if t0 > 0
-    let t8 = 1
-    meas tran t8 when v(d8b)=$vhalf rise=1 from=$&t0
-    let delay = t8 - t0
-  end
-  if delay > 10e-9
+
+  * d8b is still low one period after t0 when the line is too slow; a crossing search would
+  * find nothing for a very slow line
+  let tcheck = t0 + 10e-9
+  meas tran v8 find v(d8b) at=$&tcheck
+  if v8 < $vhalf
     set vbot = $vtrys
   else
     set vtop = $vtrys
@@ -121,7 +120,7 @@ set vlock = "$&lockv"
 let vkd = $vlock - 0.01
 set vkds = "$&vkd"
 alter vline dc = $vkds
-tran 10p 50n
+tran 20p 30n
 meas tran t0 when v(d0b)=$vhalf rise=1
 meas tran t8 when v(d8b)=$vhalf rise=1 from=$&t0
 let dlow = t8 - t0
@@ -129,7 +128,7 @@ set dlows = "$&dlow"
 let vkd = $vlock + 0.01
 set vkds = "$&vkd"
 alter vline dc = $vkds
-tran 10p 50n
+tran 20p 30n
 meas tran t0 when v(d0b)=$vhalf rise=1
 meas tran t8 when v(d8b)=$vhalf rise=1 from=$&t0
 let kd = ($dlows - (t8 - t0)) / 0.02 * 1e9
@@ -204,8 +203,9 @@ set pfdsleep = "$&sluapfd"
 
 * sleep leakage onto vctrl, held again: detector, pump and preset off
 * leakage is read in fA at slow, so the junction floor and the current tolerance are lowered here
-* only; with them from the start several operating points fell back to a transient one at slow
-option gmin=1e-15 abstol=1e-16
+* only; with them from the start several operating points fell back to a transient one at slow,
+* and with abstol at 1e-16 the still line's input source stopped a run at tt
+option gmin=1e-15 abstol=1e-15
 alter @vsw[pwl] = [ 0 1 1 1 ]
 alter @ven[pwl] = [ 0 0 1 0 ]
 set leaks = ( )

@@ -50,7 +50,7 @@ C {lab_pin.sym} 1220 250 0 1 {name=l22 lab=vbp}
 C {lab_pin.sym} 1220 190 0 1 {name=l23 lab=ra3}
 C {lab_pin.sym} 1220 220 0 1 {name=l24 lab=vdda}
 T {copy of the up cascode} 1240 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M7 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M7 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 220 0 0 {name=l25 lab=vctrl}
 C {lab_pin.sym} 1520 190 0 1 {name=l26 lab=vbp}
 C {lab_pin.sym} 1520 250 0 1 {name=l27 lab=ra4}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 920 630 0 1 {name=l74 lab=vbnc}
 C {lab_pin.sym} 920 690 0 1 {name=l75 lab=vssa}
 C {lab_pin.sym} 920 660 0 1 {name=l76 lab=vssa}
 T {weak diode, one overdrive above the source} 940 700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=M20 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=M20 L=2 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 660 0 0 {name=l77 lab=vctrl}
 C {lab_pin.sym} 1220 630 0 1 {name=l78 lab=vbpc}
 C {lab_pin.sym} 1220 690 0 1 {name=l79 lab=rd1}
@@ -236,21 +236,21 @@ C {lab_pin.sym} 1520 1350 0 1 {name=l143 lab=vssa}
 C {lab_pin.sym} 1520 1320 0 1 {name=l144 lab=vssa}
 T {enable, wide for low drop} 1540 1360 0 0 0.15 0.15 {}
 T {second replica copies} 0 1540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1540 0 0 {name=M37 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1540 0 0 {name=M37 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1540 0 0 {name=l145 lab=vctrl}
 C {lab_pin.sym} 320 1510 0 1 {name=l146 lab=vbp}
 C {lab_pin.sym} 320 1570 0 1 {name=l147 lab=ra4}
 C {lab_pin.sym} 320 1540 0 1 {name=l148 lab=vssa}
 T {second line copy, pump current at lock 10 to 30 uA and a shorter tail after the switch opens} 340 1580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1540 0 0 {name=M38 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1540 0 0 {name=M38 L=2 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1540 0 0 {name=l149 lab=vctrl}
 C {lab_pin.sym} 620 1510 0 1 {name=l150 lab=vbpc}
 C {lab_pin.sym} 620 1570 0 1 {name=l151 lab=rd1}
 C {lab_pin.sym} 620 1540 0 1 {name=l152 lab=vssa}
 T {keeps the cascode bias at the doubled current} 640 1580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=M39 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=M39 L=2 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 1540 0 0 {name=l153 lab=vctrl}
 C {lab_pin.sym} 920 1510 0 1 {name=l154 lab=en}
 C {lab_pin.sym} 920 1570 0 1 {name=l155 lab=en}
 C {lab_pin.sym} 920 1540 0 1 {name=l156 lab=vssa}
-T {charge dummy: its channel forms as en falls and takes back what the replica gates give up, W 3 um nulls the step at tt} 940 1580 0 0 0.15 0.15 {}
+T {charge dummy: its channel forms as en falls and takes back what the replica gates give up, at 1.5 times the replica gate width} 940 1580 0 0 0.15 0.15 {}
