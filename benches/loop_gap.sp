@@ -6,7 +6,8 @@
 * The gap starts in a low phase of the reference and removes gap rising edges.
 * With repor=1 the host pulses por_n 200 ns after the reference returns.
 .param tpor=23n tgap=1007.5n gap=4 repor=0 tend=2000n
-.param treturn={tgap + gap * 10n} trepor={treturn + 200n}
+.param missing={gap} restart={repor}
+.param treturn={tgap + missing * 10n} trepor={treturn + 200n}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -18,8 +19,8 @@ vgate refon 0 pwl(0 1 {tgap} 1 {tgap + 100p} 0 {treturn} 0 {treturn + 100p} 1)
 bgate refgated 0 v = v(refraw) * v(refon)
 rref refgated ref 50
 
-vpor por_n 0 pwl(0 0 {tpor} 0 {tpor + 100p} {vddd} {trepor} {vddd} {trepor + 100p} {vddd * (1 - repor)}
-+ {trepor + 50n} {vddd * (1 - repor)} {trepor + 50.1n} {vddd})
+vpor por_n 0 pwl(0 0 {tpor} 0 {tpor + 100p} {vddd} {trepor} {vddd} {trepor + 100p} {vddd * (1 - restart)}
++ {trepor + 50n} {vddd * (1 - restart)} {trepor + 50.1n} {vddd})
 vsleep sleep 0 0
 
 xctrl ref por_n sleep wide preset run pump_en pfd_en clk_ready vddd 0 lipclk_ctrl_cosim
