@@ -89,11 +89,12 @@ let vhi = vdd_v
 let v40 = 0.4*vdd_v
 let v60 = 0.6*vdd_v
 
-* vctrl for a 10 ns line, regula falsi on one reference edge
+* vctrl for a 10 ns line, regula falsi on one reference edge; the noise needs only the
+* slew near lock, so the search takes a coarse step
 while k < 8
   let vtry = vlo - glo*(vhi - vlo)/(ghi - glo)
   alter vctl dc = $&vtry
-  tran 10p 40n
+  tran 50p 40n
   meas tran top8 max v(xline.t8) from=0 to=40n
   if top8 > vh
     meas tran r0 when v(xline.t0)=$&vh rise=1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Findings 1 to 14 come from the first review and R1 to R3 from the second. The status gives what that bench shows on the schematics today, from `signoff sim signoff/lipclk.toml BENCH --corner C` at tt, slow and fast.
+The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Findings 1 to 14 come from the first review and R1 to R3 from the second. V1 to V9 come from the review of the first transistor version, and W1 to W4 from the review of its planned repairs. The status of 1 to 14 and R1 to R3 gives what the bench showed on the schematics of the first version. The status of V1 to W4 gives the figures of the second version, with vcdl drawn and extracted wherever the bench includes the line, from `signoff sim signoff/lipclk.toml BENCH --corner C` at tt, slow and fast unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - minor
      - vcdl gets a configuration of kind analog when its layout starts.
      - signoff run on that configuration.
-     - not built
+     - met: signoff/vcdl.toml (kind analog) passes DRC in Magic and KLayout, LVS, and lock_point on the extracted line at tt, slow and fast (10.000, 10.000 and 10.001 ns)
    * - 14
      - A vbp reset driven from the stage output would hold the stage.
      - blocks lock
@@ -115,3 +115,81 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - The period bench reports the static phase error of each of its 16 mismatch samples, with mismatch in every block.
      - period bench, phase_error_mismatch row.
      - met: 1.2 to 31.8 ps over the 16 samples at tt
+   * - V1
+     - A reference that keeps running through sleep toggled refin's input stages, 5.85 uA at fast.
+     - blocks sleep current
+     - refin's input stage is the NOR with run, so a running reference moves no node with a path to the supply. sleep_current is measured with the reference running, the stopped case beside it.
+     - loop bench (sleep_current_ua, sleep_stopped_ua); sleep bench; idle bench.
+     - met: refin 0.006 uA or less at fast with the reference running (sleep bench)
+   * - V2
+     - Off PMOS at L 0.15 um across the supply leaked 3.83 uA at fast in all.
+     - blocks sleep current
+     - PMOS that block the supply in sleep at L 0.18 or 0.25 um in vcdl, refin, lockwin and combiner, and long-L enables in cp. A sleep budget row for each block on the sleep bench.
+     - sleep bench at fast, every block on its own supply; loop bench at fast.
+     - open: 0.64 uA for the core at fast (refin and vcdl 0.006, cp and lf 0.0001, combiner 0.023, lockwin 0.19, pfd 0.43); the flip-flops of pfd and lockwin miss their 0.1 uA shares
+   * - V3
+     - The short-L starving PMOS and its diode gave a 63 ps period sigma, 4 of 16 samples over 200 ps.
+     - blocks period deviation
+     - Diode switch on the supply side, starving pair at 2/0.25 and 1/0.25 um, then the pair's area.
+     - period bench, 16 samples at tt; vcdl bench at slow (P/N, dead time).
+     - see V9 for the period run; P/N on the extracted line 1.62, 2.11 and 1.19 at tt, slow and fast misses 1.5 (doc/notes/line-extracted-pull-up.md)
+   * - V4
+     - vctrl stepped down 6 to 10 mV at every sleep entry and back on wake, hidden by a stiff vctrl in the idle bench.
+     - degrades relock
+     - The step and its return are printed by the loop, idle and cp benches. The pump's share is nulled by a charge dummy on vctrl. The line's share comes from its branch NMOS in saturation and stays.
+     - loop bench (vctrl_step_mv, vctrl_return_mv); idle bench with vctrl on the filter; cp bench.
+     - open: the pump's share is under 0.3 mV at every corner; the line's is -9.7 mV at tt and -11.9 mV at fast on the schematic line (doc/notes/line-vctrl-step.md)
+   * - V5
+     - A gap in the reference held DN and pulled vctrl into the line's dead zone, and the loop never relocked.
+     - blocks use with an interrupted reference
+     - The floor is judged where t0 stops swinging, since t0 alone keeps setting UP. After a longer gap clk_ready falls on the reference's return and por_n restarts the macro.
+     - vcdl bench (vctrl_lock_floor row); long runs at slow with gaps of 4 and 50 periods (doc/long-runs.md).
+     - open: floor margin 0.098, 0.153 and 0.088 V at tt, slow and fast against 0.1 V; the four-period gap relocked at tt on the schematic line
+   * - V6
+     - A systematic static phase error of about -20 ps, 48 ps at the crossing ff, 1.62 V, 85 C.
+     - degrades phase error
+     - A second replica copy doubles the pump current, which halves the time equivalent of the charge after the switches open. The cp bench finds the line's lock point and judges the pump there.
+     - cp bench (offset at the lock point and 10 mV either side); loop bench at every corner; long run at the crossing.
+     - open: cp offset missed at every corner with the drawn line (doc/notes/pump-offset-at-lock.md); about -20 ps in the loop comes from a part the equal-edge bench lacks
+   * - V7
+     - The preset ended 72 mV short at slow, because the line's gates add 0.66 pF to the filter.
+     - degrades cold lock
+     - The cp bench carries the line's 20 starving gates on vctrl, and the preset switch is wider.
+     - cp bench (preset_ns) at every corner.
+     - met: 18.3, 28.2 and 14.0 ns at tt, slow and fast against 40 ns
+   * - V8
+     - The controller's own active power is in no figure.
+     - minor
+     - The flow's power report gives it, and the datasheet adds it.
+     - flow power report; datasheet.
+     - not built (controller flow and datasheet)
+   * - V9
+     - Minimum tap-buffer input stages gave 57 ps of threshold spread on slow tap edges, and another seed gave 64 ps of phase error.
+     - blocks phase error and period deviation
+     - Tap-buffer input stages at 0.84/0.25 and 1.68/0.25 um (17 and 11 ps sigma against 49 to 68 ps in a 30-instance probe).
+     - period bench, 16 samples at tt; a 30-instance probe of the buffer.
+     - met on the schematic line: period deviation 152 ps worst, sigma 37 ps; phase error 40.0 ps worst, sigma 12 ps (doc/notes/line-period-mismatch.md); other seeds and the split by block were not run
+   * - W1
+     - A floor current in the up path cannot recover a dead line and leaves a static offset.
+     - blocks the first V5 fix
+     - No floor current. V5 as above.
+     - as V5.
+     - as V5
+   * - W2
+     - At slow P/N was already 1.46, so a larger PMOS pair alone would break the 1.5 row.
+     - constrains V3
+     - Charge taken off vbp first by the supply-side diode switch.
+     - vcdl bench at slow.
+     - met on the schematic line (P/N 1.46, dead time 8.7%); missed on the extracted line (2.11)
+   * - W3
+     - A stack in the line's sleep state floats its middle node.
+     - constrains V2
+     - vcdl uses longer L only, no stacks.
+     - idle bench at fast after 20 us with vctrl on the filter.
+     - met: idle shift 0.3 ps at fast, sleep 0.005 uA
+   * - W4
+     - The work order was too large for one building step.
+     - planning
+     - Long loop runs cut to five make targets outside CI; sleep at eight phases moved to the model.
+     - doc/long-runs.md.
+     - met: the five runs are recorded there

@@ -220,11 +220,11 @@ C {lab_pin.sym} 2720 910 0 1 {name=l138 lab=vdda}
 C {lab_pin.sym} 2720 850 0 1 {name=l139 lab=vdda}
 C {lab_pin.sym} 2720 880 0 1 {name=l140 lab=vdda}
 T {dummy, m5 sees the load of m6} 2740 920 0 0 0.15 0.15 {}
-T {wide = OR of the four flags} 0 1100 0 0 0.25 0.25 {}
+T {wide = OR of the four flags and unseen} 0 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=M29 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1100 0 0 {name=l141 lab=late}
 C {lab_pin.sym} 320 1130 0 1 {name=l142 lab=o1_s}
-C {lab_pin.sym} 320 1070 0 1 {name=l143 lab=vdda}
+C {lab_pin.sym} 320 1070 0 1 {name=l143 lab=o1_u}
 C {lab_pin.sym} 320 1100 0 1 {name=l144 lab=vdda}
 T {minimum logic} 340 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M30 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -294,3 +294,23 @@ C {lab_pin.sym} 620 1350 0 1 {name=l187 lab=vssa}
 C {lab_pin.sym} 620 1320 0 1 {name=l188 lab=vssa}
 T {drives the controller wire} 640 1360 0 0 0.15 0.15 {}
 T {Every PMOS at L 0.18 um, which leaks 1.4 nA/um off at fast against 57 nA/um at 0.15 um} 0 -200 0 0 0.25 0.25 {}
+T {unseen holds wide high from en rising until the first comparison, so a dead line never reads quiet} 0 1440 0 0 0.25 0.25 {}
+C {dff.sym} 300 1520 0 0 {name=x5}
+C {lab_pin.sym} 220 1500 0 0 {name=l189 lab=vdda}
+C {lab_pin.sym} 220 1520 0 0 {name=l190 lab=refi}
+C {lab_pin.sym} 220 1540 0 0 {name=l191 lab=en}
+C {lab_pin.sym} 380 1500 0 1 {name=l192 lab=seen}
+C {lab_pin.sym} 380 1520 0 1 {name=l193 lab=unseen}
+C {lab_pin.sym} 280 1460 0 1 {name=l194 lab=vdda}
+C {lab_pin.sym} 320 1580 0 1 {name=l195 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M41 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1500 0 0 {name=l196 lab=unseen}
+C {lab_pin.sym} 1520 1530 0 1 {name=l197 lab=o1_u}
+C {lab_pin.sym} 1520 1470 0 1 {name=l198 lab=vdda}
+C {lab_pin.sym} 1520 1500 0 1 {name=l199 lab=vdda}
+T {third input of the o1 NOR, minimum logic} 1540 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1500 0 0 {name=l200 lab=unseen}
+C {lab_pin.sym} 1820 1470 0 1 {name=l201 lab=o1}
+C {lab_pin.sym} 1820 1530 0 1 {name=l202 lab=vssa}
+C {lab_pin.sym} 1820 1500 0 1 {name=l203 lab=vssa}

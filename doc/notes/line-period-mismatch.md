@@ -46,9 +46,15 @@ charge off vbp and paid for the larger pair's gate. The pair's area is 3.3 times
 so its threshold spread is about 1.8 times smaller, and the buffers' is about three times
 smaller.
 
-## Status
+## Results
 
-The period bench and the vcdl bench under mismatch have not been run with these sizes, so the
-split of the spread between the line and the rest of the core is not measured yet. The period
-bench now starts at vctrl = 0.87 V and ends at 300 ns (it was 0.82 V and 500 ns) to stay near
-3 CPU-minutes a sample. Its nominal run with the new start has not been checked either.
+The period bench with these sizes, still on the schematic line with the starving NMOS at W 2 (`signoff sim signoff/lipclk.toml period --corner tt` on merge 42d69f8, 16 samples with CI's seed, 300 ns runs with a 10 ps step) gave:
+
+| Figure | Worst | Mean | Sigma |
+|---|---|---|---|
+| output period deviation | 152.4 ps | 93.1 ps | 37.1 ps |
+| static phase error | 40.0 ps | 18.7 ps | 12.0 ps |
+
+The period sigma fell from 62.7 to 37.1 ps and no sample passed 200 ps. The phase error's worst sample met 40 ps by 0.04 ps, which is the systematic part of about 20 ps (doc/notes/pump-offset-at-lock.md) plus three times a 12 ps sigma that the tap buffers no longer dominate. The figures of the drawn line are the period bench's in CI.
+
+The split by block (mismatch in one block at a time) and runs with other seeds were not made, because a 16-sample run of the whole core costs 70 to 110 CPU-minutes on this machine. A 30-instance probe of the tap buffer alone is the only per-block figure measured.

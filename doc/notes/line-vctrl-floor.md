@@ -62,9 +62,12 @@ that line-idle-switch-node.md removed (35 ps of idle shift), so it is not taken.
 current lowers the gain but spreads the stages' P and N apart as vctrl falls, and the taps lose
 their swing before the lock point.
 
+## The floor that recovery needs
+
+The full-swing test at t8 turned out to be stricter than the loop needs. The gap bench (`signoff sim benches/sweeps.toml gap --corner tt`, schematic line with the starving NMOS at W 2, a gap of four reference periods at 1 us) took vctrl from 0.875 V to 0.759 V, well under the t8 floor of 0.838 V, and the loop still relocked 266 ns after the reference returned. Below the t8 floor the pre-stage still moves t0, and each t0 edge sets UP at the detector with no t8 edge to reset it, so the pump lifts vctrl back. Only when t0 stops too do both detector inputs stand still. The vcdl bench therefore judges the floor at t0, with a bracket of 0.35 V under the lock point.
+
+On the drawn line with the starving NMOS at W 3 this floor is 0.773, 0.793 and 0.757 V at tt, slow and fast, 0.098, 0.153 and 0.088 V under the lock point (`signoff sim signoff/lipclk.toml vcdl --corner C`, extracted vcdl).
+
 ## Status
-Open at every corner, the sizes are unchanged. The bench with a bracket of 0.2 V under the lock
-point (`signoff sim signoff/lipclk.toml vcdl --corner tt`) gives a floor of 0.838 V against a
-lock point of 0.876 V (margin 0.038 V). Widening the margin needs a stage whose output edge is
-short against its delay, for example a starved inverter followed by a plain one, so that the
-line tolerates a larger factor on the current.
+
+Open. With the doubled pump current of the second version, a four-period gap at slow takes vctrl down by 177 mV (long-gap4 in doc/long-runs.md), more than the 153 mV of margin, and the loop did not relock there. The pump current that halved the static offset also doubles this drop, so the floor and the offset now pull against each other. A stage whose output edge is short against its delay, for example a starved inverter followed by a plain one, would let the line tolerate a larger factor on the current.
