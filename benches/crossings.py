@@ -59,7 +59,8 @@ def main():
         "",
         "# Crossings",
         "",
-        "Each block's shortest bench was run once on the schematics at the crossings of the supply, "
+        "Each block's shortest bench was run once on the transistor netlists (the extracted vcdl wherever "
+        "signoff/lipclk.toml gives its layout) at the crossings of the supply, "
         "temperature and process ranges with `signoff sim benches/sweeps.toml BENCH --corner CROSSING`. "
         "Slow and cold is the slow corner of every CI run, so it is not repeated here. "
         "A row marked missed is listed in signoff/pending or mended.",

@@ -6,7 +6,8 @@
 * event times; sleep follows clk_ready, or tlate if the loop never locks
 * the reference runs on for tref_off into the sleep, then stops on a falling edge
 * the reference restarts in a low phase, so gating it makes no edge
-.param tpor=23n tlate=1000n tref_off=1.2u tref_on=21407.5n twake=21502n tend=21900n
+* the run ends 338 ns after wake, room for a relock at its 300 ns limit
+.param tpor=23n tlate=1000n tref_off=1.2u tref_on=21407.5n twake=21502n tend=21840n
 
 * vdrop lowers the held vctrl by that much during the sleep, as a leak would (harmonic wake)
 .param vdrop=0 idrop={vdrop * 2.6p / 10u}
@@ -71,7 +72,8 @@ isleep xcore.vctrl 0 pwl(0 0 3u 0 3.01u {idrop} 13u {idrop} 13.01u 0)
 
 .save v(ref) v(ref_stop) v(por_n) v(sleep) v(clk_ready) v(clk_buf) v(xcore.d0b) v(xcore.d8b)
 + v(xcore.line_in) v(xcore.vctrl) i(vdda) i(vddc)
-.tran 1n {tend}
+* the step may grow to 10 ns in the quiet sleep; edges and events still set their own
+.tran 1n {tend} 0 10n
 
 .control
 * ngspice drops trtol to 1 for the whole circuit once XSPICE devices are present,
