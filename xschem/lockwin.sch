@@ -110,54 +110,54 @@ C {lab_pin.sym} 1820 250 0 1 {name=l63 lab=vssa}
 C {lab_pin.sym} 1820 220 0 1 {name=l64 lab=vssa}
 T {dummy, fb sees the clock loads of ref} 1840 260 0 0 0.15 0.15 {}
 T {window delay} 0 440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 440 0 0 {name=M17 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 440 0 0 {name=M17 L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 440 0 0 {name=l65 lab=refi}
 C {lab_pin.sym} 320 470 0 1 {name=l66 lab=ref_d1}
 C {lab_pin.sym} 320 410 0 1 {name=l67 lab=vdda}
 C {lab_pin.sym} 320 440 0 1 {name=l68 lab=vdda}
-T {window delay, long L} 340 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=M18 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window delay, long L, 0.45 keeps the lag under 300 ps at slow} 340 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=M18 L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 440 0 0 {name=l69 lab=refi}
 C {lab_pin.sym} 620 410 0 1 {name=l70 lab=ref_d1}
 C {lab_pin.sym} 620 470 0 1 {name=l71 lab=vssa}
 C {lab_pin.sym} 620 440 0 1 {name=l72 lab=vssa}
-T {window delay, long L} 640 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M19 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {window delay, long L, 0.45 keeps the lag under 300 ps at slow} 640 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M19 L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 440 0 0 {name=l73 lab=ref_d1}
 C {lab_pin.sym} 920 470 0 1 {name=l74 lab=ref_w}
 C {lab_pin.sym} 920 410 0 1 {name=l75 lab=vdda}
 C {lab_pin.sym} 920 440 0 1 {name=l76 lab=vdda}
-T {window delay, long L} 940 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=M20 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window delay, long L, 0.45 keeps the lag under 300 ps at slow} 940 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=M20 L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 440 0 0 {name=l77 lab=ref_d1}
 C {lab_pin.sym} 1220 410 0 1 {name=l78 lab=ref_w}
 C {lab_pin.sym} 1220 470 0 1 {name=l79 lab=vssa}
 C {lab_pin.sym} 1220 440 0 1 {name=l80 lab=vssa}
-T {window delay, long L} 1240 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M21 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {window delay, long L, 0.45 keeps the lag under 300 ps at slow} 1240 480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M21 L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 660 0 0 {name=l81 lab=fbi}
 C {lab_pin.sym} 20 690 0 1 {name=l82 lab=fb_d1}
 C {lab_pin.sym} 20 630 0 1 {name=l83 lab=vdda}
 C {lab_pin.sym} 20 660 0 1 {name=l84 lab=vdda}
-T {window delay, long L} 40 700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=M22 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window delay, long L, 0.45 keeps the lag under 300 ps at slow} 40 700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 660 0 0 {name=M22 L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 660 0 0 {name=l85 lab=fbi}
 C {lab_pin.sym} 320 630 0 1 {name=l86 lab=fb_d1}
 C {lab_pin.sym} 320 690 0 1 {name=l87 lab=vssa}
 C {lab_pin.sym} 320 660 0 1 {name=l88 lab=vssa}
-T {window delay, long L} 340 700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=M23 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {window delay, long L, 0.45 keeps the lag under 300 ps at slow} 340 700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=M23 L=0.45 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 660 0 0 {name=l89 lab=fb_d1}
 C {lab_pin.sym} 620 690 0 1 {name=l90 lab=fb_w}
 C {lab_pin.sym} 620 630 0 1 {name=l91 lab=vdda}
 C {lab_pin.sym} 620 660 0 1 {name=l92 lab=vdda}
-T {window delay, long L} 640 700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=M24 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {window delay, long L, 0.45 keeps the lag under 300 ps at slow} 640 700 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=M24 L=0.45 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 660 0 0 {name=l93 lab=fb_d1}
 C {lab_pin.sym} 920 630 0 1 {name=l94 lab=fb_w}
 C {lab_pin.sym} 920 690 0 1 {name=l95 lab=vssa}
 C {lab_pin.sym} 920 660 0 1 {name=l96 lab=vssa}
-T {window delay, long L} 940 700 0 0 0.15 0.15 {}
+T {window delay, long L, 0.45 keeps the lag under 300 ps at slow} 940 700 0 0 0.15 0.15 {}
 T {late: fb still low when the delayed ref arrives; early: the mirror case} 0 880 0 0 0.25 0.25 {}
 C {dff.sym} 300 880 0 0 {name=x1}
 C {lab_pin.sym} 220 860 0 0 {name=l97 lab=fbx}

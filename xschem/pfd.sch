@@ -72,24 +72,24 @@ C {lab_pin.sym} 920 250 0 1 {name=l39 lab=rst}
 C {lab_pin.sym} 920 190 0 1 {name=l40 lab=ap}
 C {lab_pin.sym} 920 220 0 1 {name=l41 lab=vdda}
 T {weak, holds the reset until both flops have settled} 940 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=M6 L=0.15 W=1.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=M6 L=0.15 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 220 0 0 {name=l42 lab=qu}
 C {lab_pin.sym} 1220 190 0 1 {name=l43 lab=rst}
 C {lab_pin.sym} 1220 250 0 1 {name=l44 lab=an}
 C {lab_pin.sym} 1220 220 0 1 {name=l45 lab=vssa}
-T {sets the reset pulse with the flops} 1240 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M7 L=0.15 W=1.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sets the reset pulse with the flops, 1.75 centres it in 120 to 200 ps} 1240 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M7 L=0.15 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 220 0 0 {name=l46 lab=qd}
 C {lab_pin.sym} 1520 190 0 1 {name=l47 lab=an}
 C {lab_pin.sym} 1520 250 0 1 {name=l48 lab=vssa}
 C {lab_pin.sym} 1520 220 0 1 {name=l49 lab=vssa}
-T {sets the reset pulse with the flops} 1540 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M8 L=0.15 W=1.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sets the reset pulse with the flops, 1.75 centres it in 120 to 200 ps} 1540 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M8 L=0.15 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 220 0 0 {name=l50 lab=armedb}
 C {lab_pin.sym} 1820 190 0 1 {name=l51 lab=rst}
 C {lab_pin.sym} 1820 250 0 1 {name=l52 lab=vssa}
 C {lab_pin.sym} 1820 220 0 1 {name=l53 lab=vssa}
-T {sets the reset pulse with the flops} 1840 260 0 0 0.15 0.15 {}
+T {sets the reset pulse with the flops, 1.75 centres it in 120 to 200 ps} 1840 260 0 0 0.15 0.15 {}
 T {outputs, the pass gate matches one inverter delay} 0 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 440 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 440 0 0 {name=l54 lab=qu}
@@ -103,12 +103,12 @@ C {lab_pin.sym} 620 410 0 1 {name=l59 lab=qu1}
 C {lab_pin.sym} 620 470 0 1 {name=l60 lab=vssa}
 C {lab_pin.sym} 620 440 0 1 {name=l61 lab=vssa}
 T {first stage, small} 640 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M11 L=0.18 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 440 0 0 {name=l62 lab=qu1}
 C {lab_pin.sym} 920 470 0 1 {name=l63 lab=up}
 C {lab_pin.sym} 920 410 0 1 {name=l64 lab=vdda}
 C {lab_pin.sym} 920 440 0 1 {name=l65 lab=vdda}
-T {drives the pump switch} 940 480 0 0 0.15 0.15 {}
+T {drives the pump switch, L 0.18: off in sleep} 940 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 440 0 0 {name=l66 lab=qu1}
 C {lab_pin.sym} 1220 410 0 1 {name=l67 lab=up}
@@ -151,12 +151,12 @@ C {lab_pin.sym} 320 630 0 1 {name=l91 lab=qd1}
 C {lab_pin.sym} 320 690 0 1 {name=l92 lab=vssa}
 C {lab_pin.sym} 320 660 0 1 {name=l93 lab=vssa}
 T {first stage, small} 340 700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 660 0 0 {name=M19 L=0.18 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 660 0 0 {name=l94 lab=qd1}
 C {lab_pin.sym} 620 690 0 1 {name=l95 lab=dn}
 C {lab_pin.sym} 620 630 0 1 {name=l96 lab=vdda}
 C {lab_pin.sym} 620 660 0 1 {name=l97 lab=vdda}
-T {drives the pump switch} 640 700 0 0 0.15 0.15 {}
+T {drives the pump switch, L 0.18: off in sleep} 640 700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 660 0 0 {name=l98 lab=qd1}
 C {lab_pin.sym} 920 630 0 1 {name=l99 lab=dn}

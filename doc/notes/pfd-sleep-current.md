@@ -1,5 +1,27 @@
 # Detector leakage in sleep
 
-The cp bench reads the pfd's own supply current in sleep, 150 to 250 ns after en falls with ref and fb still. At fast it is 0.306 uA against the 0.1 uA share of the sleep budget (`signoff sim signoff/lipclk.toml cp --corner fast`). It is 0.0018 uA at tt and 0.00001 uA at slow.
+## What failed
 
-Every gate of the three flops, the AOI21 and the output inverters is static CMOS at L 0.15 um, so each has one off device across the supply in sleep. A longer L on the devices of the reset path would move the reset pulse, which has only a few ps of margin at slow and fast (see pfd-reset-pulse.md), so no device has been changed yet. The first candidates are the arming flop and the slave keepers, which are outside the reset path, and a change to dff needs the lockwin bench at every corner as well.
+The cp bench read the pfd's own supply current in sleep, 150 to 250 ns after en falls with ref and fb still, at 0.306 uA at fast against the 0.1 uA share of the sleep budget (`signoff sim signoff/lipclk.toml cp --corner fast`). The sleep bench with the reference running then gave 0.43 uA for pfd and 0.19 uA for lockwin at fast (`signoff sim signoff/lipclk.toml sleep --corner fast`), both against 0.1 uA. It is 0.0018 uA at tt and 0.00001 uA at slow.
+
+## Cause
+
+Every gate of the flip-flops (dff), the AOI21 and the output inverters was static CMOS at L 0.15 um, so each had an off PMOS across the supply in sleep, at about 57 nA per micron at fast (doc/notes/sleep-leakage-blocks.md). In sleep rn is low, so every flop sits reset with q low; the largest single leaks were the two W 2 um PMOS that drive up and dn high, which are off while up and dn are low.
+
+The reset pulse has a narrow window: 120 to 200 ps at every corner, against a spread of about 1.6 from fast to slow. A longer L on a device of the reset path moves it.
+
+## Attempts
+
+Each attempt was judged by `signoff sim signoff/lipclk.toml pfd --corner C` at slow and fast (reset_pulse) and `... sleep --corner fast`.
+
+| Change | reset pulse slow | fast | pfd sleep at fast | lockwin sleep at fast |
+|---|---|---|---|---|
+| before | 196 ps | 121 ps | 0.43 uA | 0.19 uA |
+| every PMOS of dff and pfd at L 0.18 except M17 of dff | 215 ps (missed) | 130 ps | 0.018 uA | 0.032 uA |
+| every PMOS of dff at L 0.18 except M17; pfd as before | 201 ps (missed) | | | |
+| as above, the output NOR stack of dff (M19, M20) back at 0.15 | 199 ps | 124 ps | 0.25 uA (missed) | 0.042 uA |
+| dff as in the second row; pfd's up and dn drivers (M11, M19) at L 0.18 | 190 ps | 121.5 ps | 0.053 uA | 0.032 uA |
+
+## Fix
+
+The last row, with the AOI21's pull-down NMOS (M6 to M8 of pfd) narrowed from 1.85 to 1.75 um to lengthen the pulse by about 3% at every corner: reset pulse 152.6, 195.9 and 125.0 ps at tt, slow and fast. M17 of dff, the only PMOS edge in the reset path, stays at L 0.15; it is on in sleep. The drivers of upb and dnb and the first output stages are on in sleep and stay at L 0.15. The up driver's longer L makes up rise later, which shortens the pulse; the output NOR's longer stack makes q rise more slowly, which lengthens it, and the two nearly cancel.
