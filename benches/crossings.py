@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -76,7 +77,7 @@ def main():
                 failed += 1
                 lines.append(f"| {bench} | {blocks} | no rows | | | | run failed (exit {code}): {last} |")
             for row in rows:
-                cells = [cell.strip() for cell in row.strip("|").split("|")]
+                cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", row.strip().strip("|"))]
                 row_name, limit, worst, unit, _, _, _, status = cells
                 lines.append(f"| {bench} | {blocks} | {row_name} | {limit} | {worst} | {unit} | {status} |")
         lines.append("")
