@@ -54,3 +54,18 @@ The offset moves by about 0.2 ps/mV at tt and 0.5 ps/mV at slow, so the cp bench
 The bench offset does not carry over to the loop with its sign. A hand copy of the period deck with mismatch switched off (MC_MM_SWITCH=0, tt, started at 0.82 V, 500 ns) settled at a mean static phase error of -16.5 ps with the old pump (still moving, -26 ps at 260 ns) and -20.4 ps with the doubled replica (flat from 220 ns on). The old pump's bench offset of -25 ps predicts +25 ps there. So about -20 ps comes from something that the equal-edge bench does not have.
 
 The d0b and d8b edges at the detector are the same in the loop (10 to 90% crossings within 1 ps of each other), so the tap buffers and the detector's input loads are not the cause. vctrl carries about 1 mV of ripple from the line's own switching in the loop, against a stiff vctrl in the bench, and the up side follows vctrl through vbp at once while the dn side follows through the NMOS reference branch. That accounts for a few ps at most by estimate and has not been run. The next run separates the line's vctrl from the pump's in a copy of the period deck.
+
+## Drawn line and a skew in the detector
+
+With the drawn line and its starving NMOS at W 3 the loop locks at 0.872, 0.947 and 0.845 V at tt, slow and fast, and the cp bench at those points gave +25.2, +27.8 and +14.0 ps of equal-edge offset (`signoff sim signoff/lipclk.toml cp --corner C`). The loop settled with fb early by about as much, a mean static phase error of -23.6, -12.8 and -21.9 ps, and -44.5 ps at the crossing ff, 1.62 V, 85 C, where the cp bench read +45 ps. So at the drawn line's lock points most of the loop's systematic error is the pump's net up charge per cycle.
+
+The flops of pfd now clock on buffered copies of ref and fb (two inverters each, the same on both sides), and a gate load on the ref side's middle node (M29) holds the up flop's clock back. Every input of the detector keeps its load, because the arming flop and the fb dummy moved behind the buffers with the up and dn flops. The skew scales with the gate delays, so it is largest at slow, where the pump's offset per volt of vctrl is also largest.
+
+| M29 (W/L, um) | cp offset tt | slow | fast |
+|---|---|---|---|
+| none | +25.2 ps | +27.8 ps | +14.0 ps |
+| 0.5/0.8 | -9.6 ps | -15.8 ps | -5.7 ps |
+| 0.42/0.6 | +8.3 ps | +4.3 ps | +2.4 ps |
+| 0.42/0.7 | +5.2 ps | -2.8 ps | -0.6 ps |
+
+Each figure is the worst of the three points of the cp bench, the lock point and 10 mV either side.
