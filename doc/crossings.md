@@ -24,12 +24,12 @@ ff, 1.62 V, 85 C, resistors and capacitors low.
 | vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 49.334 | ns/V | met on the schematic |
 | vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 356.43 | uW | missed on the schematic |
 | jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 4.3545 | ps | met on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 173.6 | ps | met on the schematic |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 171.53 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 45.041 | ps | missed on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 26.843 | ps | missed on the schematic |
 | cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 0.24827 | % | met on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, least over the vctrl range, positive upward | at least 0 | 17.532 | pA | met on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, most over the vctrl range | at most 200 | 29.259 | pA | met on the schematic |
+| cp | cp and lf | net leakage onto vctrl in sleep, least over the vctrl range, positive upward | at least 0 | 17.548 | pA | met on the schematic |
+| cp | cp and lf | net leakage onto vctrl in sleep, most over the vctrl range | at most 200 | 29.277 | pA | met on the schematic |
 | cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 17.283 | ns | met on the schematic |
 | lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 176.95 | ps | met on the schematic |
 | lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 214.45 | ps | met on the schematic |
@@ -45,12 +45,12 @@ ff, 1.62 V, 85 C, resistors and capacitors low.
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.012 | ns | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0030025 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.0037817 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.029546 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.014192 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.020952 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 6.8234e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 3.0922e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 0.014432 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.065808 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.050454 | uA | met on the schematic |
 
 ## ss_passives_low
 
@@ -72,12 +72,12 @@ ss, 1.62 V, -40 C, resistors and capacitors low.
 | vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 36.028 | ns/V | met on the schematic |
 | vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 361.54 | uW | missed on the schematic |
 | jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 0.56673 | ps | met on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 195.93 | ps | met on the schematic |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 192.98 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 27.838 | ps | missed on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -2.8004 | ps | met on the schematic |
 | cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | -0.29701 | % | met on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, least over the vctrl range, positive upward | at least 0 | -0.0049865 | pA | missed on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, most over the vctrl range | at most 200 | 9.8914 | pA | met on the schematic |
+| cp | cp and lf | net leakage onto vctrl in sleep, least over the vctrl range, positive upward | at least 0 | -0.0050437 | pA | missed on the schematic |
+| cp | cp and lf | net leakage onto vctrl in sleep, most over the vctrl range | at most 200 | 24.038 | pA | met on the schematic |
 | cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 23.761 | ns | met on the schematic |
 | lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 188.67 | ps | met on the schematic |
 | lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 254.3 | ps | met on the schematic |
@@ -93,12 +93,12 @@ ss, 1.62 V, -40 C, resistors and capacitors low.
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.044 | ns | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0050573 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.00017537 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 9.6614e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.00010318 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.00015976 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 1.5202e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 2.3885e-06 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 8.2709e-05 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | -0.0045252 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | -0.0045187 | uA | met on the schematic |
 
 ## ff_passives_high
 
@@ -120,9 +120,9 @@ ff, 1.98 V, 85 C, resistors and capacitors high.
 | vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 53.593 | ns/V | met on the schematic |
 | vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 642.23 | uW | missed on the schematic |
 | jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 12.26 | ps | missed on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 124.96 | ps | met on the schematic |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 123.4 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 14.01 | ps | missed on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -0.62908 | ps | met on the schematic |
 | cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 0.36571 | % | met on the schematic |
 | cp | cp and lf | net leakage onto vctrl in sleep, least over the vctrl range, positive upward | at least 0 | 17.462 | pA | met on the schematic |
 | cp | cp and lf | net leakage onto vctrl in sleep, most over the vctrl range | at most 200 | 41.912 | pA | met on the schematic |
@@ -141,9 +141,9 @@ ff, 1.98 V, 85 C, resistors and capacitors high.
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.008 | ns | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.006488 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.0057935 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.052501 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.022168 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.032322 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 7.3851e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 7.385e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 4.1264e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 0.02289 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.10713 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.0768 | uA | met on the schematic |
