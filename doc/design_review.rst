@@ -120,13 +120,13 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks sleep current
      - refin's input stage is the NOR with run, so a running reference moves no node with a path to the supply. sleep_current is measured with the reference running, the stopped case beside it.
      - loop bench (sleep_current_ua, sleep_stopped_ua); sleep bench; idle bench.
-     - met: refin 0.006 uA or less at fast with the reference running (sleep bench)
+     - met: refin 0.006 uA or less at fast with the reference running (sleep bench); 0.093 uA for the core at fast in the loop with the reference running, 0.083 uA with it stopped
    * - V2
      - Off PMOS at L 0.15 um across the supply leaked 3.83 uA at fast in all.
      - blocks sleep current
-     - PMOS that block the supply in sleep at L 0.18 or 0.25 um in vcdl, refin, lockwin and combiner, and long-L enables in cp. A sleep budget row for each block on the sleep bench.
+     - PMOS that block the supply in sleep at L 0.18 or 0.25 um in vcdl, refin, lockwin, combiner, the flip-flops and the detector's drivers, and long-L enables in cp. A sleep budget row for each block on the sleep bench.
      - sleep bench at fast, every block on its own supply; loop bench at fast.
-     - open: 0.64 uA for the core at fast (refin and vcdl 0.006, cp and lf 0.0001, combiner 0.023, lockwin 0.19, pfd 0.43); the flip-flops of pfd and lockwin miss their 0.1 uA shares
+     - met: 0.077 uA for the core at fast on the sleep bench (refin -0.006, vcdl 0.006, pfd 0.022, lockwin 0.032, combiner 0.023, cp and lf 0.0001 uA), every block within its share (doc/notes/pfd-sleep-current.md)
    * - V3
      - The short-L starving PMOS and its diode gave a 63 ps period sigma, 4 of 16 samples over 200 ps.
      - blocks period deviation
@@ -138,19 +138,19 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - degrades relock
      - The step and its return are printed by the loop, idle and cp benches. The pump's share is nulled by a charge dummy on vctrl. The line's share comes from its branch NMOS in saturation and stays.
      - loop bench (vctrl_step_mv, vctrl_return_mv); idle bench with vctrl on the filter; cp bench.
-     - open: the pump's share is under 0.3 mV at every corner; the line's is -9.7 mV at tt and -11.9 mV at fast on the schematic line (doc/notes/line-vctrl-step.md)
+     - open: the pump's share is under 0.3 mV at every corner. The line's share grew with the branch NMOS at W 3 and the drawn line, -26.5 mV at tt with a return of +21.9 mV in the loop (-11.6 mV on the schematics), -34.4 mV at fast (doc/notes/line-vctrl-step.md)
    * - V5
      - A gap in the reference held DN and pulled vctrl into the line's dead zone, and the loop never relocked.
      - blocks use with an interrupted reference
      - The floor is judged where t0 stops swinging, since t0 alone keeps setting UP. After a longer gap clk_ready falls on the reference's return and por_n restarts the macro.
      - vcdl bench (vctrl_lock_floor row); long runs at slow with gaps of 4 and 50 periods (doc/long-runs.md).
-     - open: floor margin 0.098, 0.153 and 0.088 V at tt, slow and fast against 0.1 V; the four-period gap relocked at tt on the schematic line
+     - open: floor margin 0.098, 0.153 and 0.088 V at tt, slow and fast against 0.1 V. At slow the four-period gap took vctrl 177 mV down and the line died, so the loop did not relock by itself. After the fifty-period gap clk_ready fell 56 ns after the reference returned, never rose falsely, and por_n relocked the macro in 568 ns (doc/long-runs.md)
    * - V6
      - A systematic static phase error of about -20 ps, 48 ps at the crossing ff, 1.62 V, 85 C.
      - degrades phase error
-     - A second replica copy doubles the pump current, which halves the time equivalent of the charge after the switches open. The cp bench finds the line's lock point and judges the pump there.
+     - A second replica copy doubles the pump current, which halves the time equivalent of the charge after the switches open. The cp bench finds the line's lock point and judges the pump there. The detector's flops clock on buffered taps, and a gate load holds the up flop back against the pump's remaining net up charge.
      - cp bench (offset at the lock point and 10 mV either side); loop bench at every corner; long run at the crossing.
-     - open: cp offset missed at every corner with the drawn line (doc/notes/pump-offset-at-lock.md); about -20 ps in the loop comes from a part the equal-edge bench lacks
+     - met: cp offset +5.2, -2.8 and -0.6 ps at tt, slow and fast; loop static phase error 1.1, 11.9 and 4.1 ps at tt, slow and fast (CI on commit c88e710); 21.8 ps at the crossing (make long-crossing), where the cp bench reads 26.8 ps (doc/notes/pump-offset-at-lock.md)
    * - V7
      - The preset ended 72 mV short at slow, because the line's gates add 0.66 pF to the filter.
      - degrades cold lock
@@ -168,7 +168,7 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks phase error and period deviation
      - Tap-buffer input stages at 0.84/0.25 and 1.68/0.25 um (17 and 11 ps sigma against 49 to 68 ps in a 30-instance probe).
      - period bench, 16 samples at tt; a 30-instance probe of the buffer.
-     - met on the schematic line: period deviation 152 ps worst, sigma 37 ps; phase error 40.0 ps worst, sigma 12 ps (doc/notes/line-period-mismatch.md); other seeds and the split by block were not run
+     - met on the extracted line: period deviation 194 ps worst of 16 (sigma 48 ps), static phase error 26.2 ps worst (sigma 8.3 ps) (doc/notes/line-period-mismatch.md); other seeds and the split by block were not run
    * - W1
      - A floor current in the up path cannot recover a dead line and leaves a static offset.
      - blocks the first V5 fix
@@ -192,4 +192,4 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - planning
      - Long loop runs cut to five make targets outside CI; sleep at eight phases moved to the model.
      - doc/long-runs.md.
-     - met: the five runs are recorded there
+     - met: the five runs are recorded there, on commit e707692

@@ -17,23 +17,30 @@ The line is built from dynamic delay cells. Each stage has its own Vctrl-to-PMOS
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet), simulated in ngspice with the kit's models. Each corner's column is one run of `signoff sim signoff/lipclk.toml loop --corner C`: cold lock from power-on reset with the filter at 0 V, a sleep of at least 20 us (20.8 to 20.9 us here), wake and relock. tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C, fast is ff at 1.98 V and 85 C. signoff/pending lists what is not met yet.
+The loop's figures come from `bash .ci/run` on a clean clone of commit c88e710, which runs `signoff sim`'s benches at every corner. Each corner's column is the loop bench (benches/loop.sp): cold lock from power-on reset with the filter at 0 V, a sleep of at least 20 us with the reference running for its first 1.2 us, wake and relock. vcdl is simulated as drawn and extracted (signoff extracts build/layout/vcdl.gds), and every other block from its schematic. The last column is the same bench at tt with the schematic line (`signoff sim signoff/lipclk.toml loop --corner tt --schematic`). tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C, fast is ff at 1.98 V and 85 C. signoff/pending lists what is not met yet.
 
-| Figure | Specification | tt | slow | fast |
-|---|---|---|---|---|
-| Output frequency after cold lock | 399 to 401 MHz | 399.8 MHz | 399.9 MHz | 399.9 MHz |
-| Cold lock, por_n to clk_ready | at most 800 ns | 472 ns | 483 ns | 462 ns |
-| Relock after sleep, wake to clk_ready | at most 300 ns | 133 ns | 134 ns | 133 ns |
-| Static phase error at the detector, worst | at most 40 ps | 31 ps | 2.9 ps | 24 ps |
-| Active power, vdda of lipclk_core | at most 1.2 mW at tt (stretch 0.8 mW) | 0.51 mW | 0.38 mW | 0.89 mW |
-| Clock buffer power, on its own supply | printed beside it | 0.19 mW | 0.15 mW | 0.23 mW |
-| Sleep current of the analog blocks | at most 2 uA at fast | 0.021 uA | 0.0006 uA | 3.83 uA (missed) |
-| Vctrl at lock | 0.50 V to VDD - 0.65 V | 0.820 V | 0.868 V | 0.800 V |
-| Vctrl drift over the sleep | upward | +0.42 mV | +0.33 mV | +0.76 mV |
-| Worst output period against 2.5 ns, nominal devices | at most 200 ps under mismatch, extracted line | -29 ps | 32 ps | 20 ps |
+| Figure | Specification | tt | slow | fast | tt, schematic line |
+|---|---|---|---|---|---|
+| Output frequency after cold lock | 399 to 401 MHz | 399.89 MHz | 400.06 MHz | 399.91 MHz | 399.88 MHz |
+| Cold lock, por_n to clk_ready | at most 800 ns | 362.5 ns | 573.0 ns | 302.3 ns | 352.5 ns |
+| Relock after sleep, wake to clk_ready | at most 300 ns | 133.2 ns | 133.7 ns | 133.1 ns | 133.2 ns |
+| Static phase error at the detector, worst | at most 40 ps | 1.1 ps | 11.9 ps | 4.1 ps | 2.9 ps |
+| Active power, vdda of lipclk_core | at most 1.2 mW at tt (stretch 0.8 mW) | 0.84 mW | 0.66 mW | 1.15 mW | 0.59 mW |
+| Clock buffer power, on its own supply | printed beside it | 0.19 mW | 0.15 mW | 0.23 mW | 0.19 mW |
+| Sleep current, reference running | at most 2 uA at fast | 0.0032 uA | 0.0031 uA | 0.093 uA | 0.0019 uA |
+| Sleep current, reference stopped | printed beside it | 0.0010 uA | 0.0007 uA | 0.083 uA | 0.0009 uA |
+| Vctrl at lock | 0.50 V to VDD - 0.65 V | 0.871 V | 0.946 V | 0.845 V | 0.776 V |
+| Vctrl step at sleep entry, and its return after wake | printed | -26.5, +21.9 mV | -16.6, +13.6 mV | -34.4, +29.2 mV | -11.6, +6.5 mV |
+| Vctrl drift over the sleep | upward | +1.07 mV | +0.86 mV | +1.47 mV | +1.11 mV |
+| Worst output period against 2.5 ns, nominal devices | printed | 31 ps | 11 ps | 27 ps | 24 ps |
 
-The sleep current at fast is leakage of short PMOS devices in the delay line (doc/notes/line-sleep-leakage.md). The figures of the blocks on their own benches are in signoff's table after `make test`.
+The period bench runs 16 mismatch samples at tt on the extracted line, with mismatch in every block. It gave an output period deviation of at most 194.3 ps against 200 ps and a static phase error of at most 26.2 ps against 40 ps. The block benches' figures are in signoff's table after `make test`. The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`), and five long loop runs (reference gaps, a stopped reference, a harmonic wake and the low-supply crossing) are in doc/long-runs.md (`make -k long`).
 
+## Delay line layout
+
+![vcdl layout](doc/vcdl_layout.png)
+
+layout/vcdl.tcl draws vcdl in Magic with the kit's device generators: the pre-stage, eight delay cells and the dummy stage in one row with the same orientation, dummy devices at both ends, the tap buffers between the stages and vctrl on a wide strap along the row. `make layout` writes build/layout/vcdl.gds, and `make layout-png` redraws the picture above from it. `signoff run signoff/vcdl.toml` checks it with DRC in Magic and KLayout, LVS and the line bench on the extracted netlist. On commit c88e710 it passed, with lock_point at 10.000, 10.000 and 10.001 ns at tt, slow and fast, 4158 um2 and 759 fF of wiring.
 
 ## Running it
 
@@ -43,17 +50,19 @@ Set up and run the main job, the whole loop from power-on reset through a 20 us 
 make setup loop
 ```
 
-It installs the Python packages that the measures and tests use, netlists the schematics, builds the controller for ngspice's d_cosim and runs the loop bench at tt, which takes about 23 minutes on one core.
+It installs the Python packages that the measures and tests use, netlists the schematics, builds the controller for ngspice's d_cosim, draws vcdl and runs the loop bench at tt, which takes about 21 minutes on one core.
 
-Run the tests (measurement code, controller benches, then sign-off over all corners and the mismatch run, about 30 minutes on 8 cores):
+Run the tests (measurement code, controller benches, then both sign-off configurations over all corners and the mismatch run):
 
 ```
 make test
 ```
 
+This is what CI runs. On commit c88e710 it took 24.7 minutes on 8 cores and 164.4 CPU minutes (user and system time of the whole run from `time`). The budget is 200 CPU minutes. Most of it goes to the three loop runs (about 21 CPU minutes each) and the 16-sample period run (43 CPU minutes), so on two cores the run should take about 85 minutes. That figure is estimated from the CPU time, not measured.
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). `make test` ends with `signoff run signoff/lipclk.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending with its reason, and CI accepts it while the design is being completed. Anything else fails CI. CI prints signoff/pending after the run.
+The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help`). `make test` runs `signoff run` on signoff/lipclk.toml and on signoff/vcdl.toml, and the last line of each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item is listed in signoff/pending with its reason, and CI accepts it while the design is being completed. Anything else fails CI. CI prints signoff/pending after the run.
 
 ## Layout of the repository
 
@@ -61,9 +70,10 @@ The project needs `signoff`, the sign-off tool installed on the design machines 
 |---|---|
 | xschem/ | one schematic and symbol a block, netlisted by `make` into build/spice/ |
 | spice/ | lipclk_core.spice (the top level) and the controller's co-simulation wrapper |
-| benches/ | ngspice decks, and the Python measures of the loop and period benches |
+| benches/ | ngspice decks, the Python measures of the loop, period and gap benches, and the sweeps outside CI |
 | rtl/ | lipclk_ctrl.sv, the wake-up controller |
 | tb/ | controller testbenches in Icarus |
+| layout/ | the Magic script that draws vcdl, and the script that plots it |
 | signoff/ | sign-off configuration, the locked limits copy and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, crossings, long runs and design notes |
 | tests/ | tests of the measurement code |

@@ -55,6 +55,16 @@ The period bench with these sizes, still on the schematic line with the starving
 | output period deviation | 152.4 ps | 93.1 ps | 37.1 ps |
 | static phase error | 40.0 ps | 18.7 ps | 12.0 ps |
 
-The period sigma fell from 62.7 to 37.1 ps and no sample passed 200 ps. The phase error's worst sample met 40 ps by 0.04 ps, which is the systematic part of about 20 ps (doc/notes/pump-offset-at-lock.md) plus three times a 12 ps sigma that the tap buffers no longer dominate. The figures of the drawn line are the period bench's in CI.
+The period sigma fell from 62.7 to 37.1 ps and no sample passed 200 ps. The phase error's worst sample met 40 ps by 0.04 ps, which is the systematic part of about 20 ps (doc/notes/pump-offset-at-lock.md) plus three times a 12 ps sigma that the tap buffers no longer dominate. 
+On the drawn line (starving NMOS at W 3, extracted by signoff) the same bench gave these figures, first before and then after the detector's skew that cancels the pump's net up charge (doc/notes/pump-offset-at-lock.md). Both runs are `signoff sim signoff/lipclk.toml period --corner tt` with 200 ns runs and a 1 ns step, the second on commit e707692.
+
+| Figure | Before the skew | After |
+|---|---|---|
+| output period deviation, worst | 181.0 ps | 194.3 ps |
+| output period deviation, sigma | 48.9 ps | 47.7 ps |
+| static phase error, worst | 54.3 ps (3 of 16 over 40 ps) | 26.2 ps |
+| static phase error, sigma | 15.4 ps | 8.3 ps |
+
+With the systematic part gone the phase error is within its limit with a margin of about 1.6 sigma. The worst period deviation moved 13 ps closer to its 200 ps limit. The bench does not split it by cause, so which tap's error grew is not known.
 
 The split by block (mismatch in one block at a time) and runs with other seeds were not made, because a 16-sample run of the whole core costs 70 to 110 CPU-minutes on this machine. A 30-instance probe of the tap buffer alone is the only per-block figure measured.
