@@ -12,7 +12,7 @@ The reset pulse has a narrow window: 120 to 200 ps at every corner, against a sp
 
 ## Attempts
 
-Each attempt was judged by `signoff sim signoff/lipclk.toml pfd --corner C` at slow and fast (reset_pulse) and `... sleep --corner fast`.
+Each attempt was judged by `signoff sim signoff/lipclk.toml pfd --corner C` at slow and fast (reset_pulse, schematics) and `... sleep --corner fast` (schematics with the extracted line).
 
 | Change | reset pulse slow | fast | pfd sleep at fast | lockwin sleep at fast |
 |---|---|---|---|---|

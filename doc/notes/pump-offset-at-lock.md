@@ -68,4 +68,4 @@ The flops of pfd now clock on buffered copies of ref and fb (two inverters each,
 | 0.42/0.6 | +8.3 ps | +4.3 ps | +2.4 ps |
 | 0.42/0.7 | +5.2 ps | -2.8 ps | -0.6 ps |
 
-Each figure is the worst of the three points of the cp bench, the lock point and 10 mV either side.
+Each figure is the worst of the three points of the cp bench, the lock point and 10 mV either side, with the extracted line setting the lock point and the schematics of cp, lf and pfd.
