@@ -26,4 +26,4 @@ Each attempt was judged by `signoff sim signoff/lipclk.toml pfd --corner C` at s
 
 The last row, with the AOI21's pull-down NMOS (M6 to M8 of pfd) narrowed from 1.85 to 1.75 um to lengthen the pulse by about 3% at every corner: reset pulse 152.6, 195.9 and 125.0 ps at tt, slow and fast. M17 of dff, the only PMOS edge in the reset path, stays at L 0.15; it is on in sleep. The drivers of upb and dnb and the first output stages are on in sleep and stay at L 0.15. The up driver's longer L makes up rise later, which shortens the pulse; the output NOR's longer stack makes q rise more slowly, which lengthens it, and the two nearly cancel.
 
-The flops later moved behind buffered copies of ref and fb (doc/notes/pump-offset-at-lock.md), which shortened the pulse to 120.0 ps at fast. The AOI21's pull-down then went to 1.7 um, for 151.3, 194.0 and 124.1 ps at tt, slow and fast, and the sleep bench at fast gave 0.022 uA for pfd.
+The flops later moved behind buffered copies of ref and fb (doc/notes/pump-offset-at-lock.md), which shortened the pulse to 120.0 ps at fast. The AOI21's pull-down then went to 1.7 um, for 151.3, 194.0 and 124.1 ps at tt, slow and fast with the ref-side gate load at L 0.6 um. With its final L of 0.7 um the CI run of c88e710 read 123.4 ps at fast, the worst corner, and the sleep bench at fast gave 0.022 uA for pfd.
