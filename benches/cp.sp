@@ -1,12 +1,7 @@
-* cp: pump at the line's lock point, equal-edge offset, sleep leakage and current, enable step, preset time
+* cp: pump at the line's lock point, equal-edge offset, sleep current, enable step, preset time
 
-* tap buffer copy, as the line drives the detector
-.subckt tapbuf a y vdda vssa
-xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xn1 m a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp2 y m vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xn2 y m vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends
+* the line's tap buffers drive the detector inputs
+.include $ROOT/benches/loads.sp
 
 * the line's 20 starving gates on vctrl, pre-stage, eight stages and dummy, two each
 .subckt lineload vctrl vssa
@@ -45,10 +40,10 @@ vref refs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rref refs refr 50
 vfb fbs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rfb fbs fbr 50
-xbr refr refi vddbuf 0 tapbuf
-xbr2 refi ref vddbuf 0 tapbuf
-xbf fbr fbi vddbuf 0 tapbuf
-xbf2 fbi fb vddbuf 0 tapbuf
+xbr refr refi vddbuf 0 tap_buffer
+xbr2 refi ref vddbuf 0 tap_buffer
+xbf fbr fbi vddbuf 0 tap_buffer
+xbf2 fbi fb vddbuf 0 tap_buffer
 
 * controller outputs through kit buffers
 ven ens 0 pwl(0 0 1n 0 1.1n {vddd})
@@ -85,12 +80,6 @@ let vs = v(vdda)
 set vsup = "$&vs"
 let half = vs / 2
 set vhalf = "$&half"
-let lo = 0.5
-let hi = vs - 0.65
-let mid = (lo + hi) / 2
-set vlo = "$&lo"
-set vmid = "$&mid"
-set vhi = "$&hi"
 
 * lock point: vctrl where the line delay t0 to t8 is one reference period, eight bisection steps;
 * a pass or fail needs no fine step
@@ -201,22 +190,6 @@ let sluapfd = -ipfdsl * 1e6
 set cpsleep = "$&slua"
 set pfdsleep = "$&sluapfd"
 
-* sleep leakage onto vctrl, held again: detector, pump and preset off
-* leakage is read in fA at slow, so the junction floor and the current tolerance are lowered here
-* only; with them from the start several operating points fell back to a transient one at slow,
-* and with abstol at 1e-16 the still line's input source stopped a run at tt
-option gmin=1e-15 abstol=1e-15
-alter @vsw[pwl] = [ 0 1 1 1 ]
-alter @ven[pwl] = [ 0 0 1 0 ]
-set leaks = ( )
-foreach lvs $vlo $vmid $vhi
-  alter vhold dc = $lvs
-  tran 1n 200n
-  meas tran il avg i(vhold) from=150n to=200n
-  let lk = il * 1e12
-  set leaks = ( $leaks "$&lk" )
-end
-
 * preset from an empty filter with the line load; the bench switch lets go as preset rises
 alter vhold dc = 0
 alter @vsw[pwl] = [ 0 1 5n 1 5.1n 0 ]
@@ -233,7 +206,6 @@ let points = vector(3)
 let iup = vector(3)
 let idn = vector(3)
 let offs = vector(3)
-let leak = vector(3)
 let points[0] = $p0
 let points[1] = $p1
 let points[2] = $p2
@@ -243,7 +215,6 @@ repeat 3
   let iup[k] = $iups[$&word]
   let idn[k] = -$idns[$&word]
   let offs[k] = $offsets[$&word]
-  let leak[k] = $leaks[$&word]
   let k = k + 1
 end
 let icp_ua = (iup + idn) / 2 * 1e6
@@ -273,9 +244,6 @@ let vctrl_step_mv = $steps
 let vctrl_return_mv = $returns
 let sleep_ua = $cpsleep
 let pfd_sleep_ua = $pfdsleep
-let leak_pa = leak[1]
-let leak_min_pa = vecmin(leak)
-let leak_max_pa = vecmax(leak)
 let k = 0
 repeat 3
   let lv = points[k]
@@ -285,7 +253,6 @@ repeat 3
   echo "point $&k: vctrl $&lv V, pump $&lc uA, mismatch $&lm %, offset $&lq ps"
   let k = k + 1
 end
-echo "sleep leakage in pA at 0.5 V, mid-window and VDD - 0.65 V: $leaks"
 echo "vctrl_lock_v = $&vctrl_lock_v"
 echo "kd_ns_per_v = $&kd_ns_per_v"
 echo "icp_lock_ua = $&icp_lock_ua"
@@ -297,9 +264,6 @@ echo "vctrl_step_mv = $&vctrl_step_mv"
 echo "vctrl_return_mv = $&vctrl_return_mv"
 echo "sleep_ua = $&sleep_ua"
 echo "pfd_sleep_ua = $&pfd_sleep_ua"
-echo "leak_pa = $&leak_pa"
-echo "leak_min_pa = $&leak_min_pa"
-echo "leak_max_pa = $&leak_max_pa"
 echo "preset_ns = $&preset_ns"
 .endc
 .end

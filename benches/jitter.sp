@@ -1,9 +1,17 @@
-dcell period jitter, an estimate from .noise (ngspice has no periodic noise analysis)
-* One dcell is held at its switching point with a stiff vctrl at the lock value and loaded
-* by its next stage. Its output noise, integrated from 50 MHz (half the reference rate, slower
-* noise is wander rather than period jitter) to 100 GHz, is divided by the slew of a tap in the
-* running line, once for a falling and once for a rising crossing. An output period spans one
-* pull-down and one pull-up of two different stages, so the two add in power.
+dcell period jitter, an estimate from .noise of the charging current (ngspice has no periodic noise analysis)
+* Method. A stage's edge comes when the current of its starving device has carried the charge
+* C VDD/2 onto its output, so a current noise i_n(t) over that transition moves the edge by the
+* charge it adds, divided by the current: sigma_t = sigma_q / I. The charge is i_n integrated over
+* the transition time td, so sigma_q^2 = integral of S_i(f) td^2 sinc^2(pi f td) df, with S_i the
+* one-sided current noise density (S_i td / 2 for white noise). Each stage is held in .noise with
+* its output at VDD/2 by a stiff source, once with the input high (pull-down) and once with it
+* low (pull-up, its bias branch conducting), and S_i is the noise of the current in that source.
+* td is the measured stage delay at lock (N or P), and I the held current.
+* Assumptions. The current and its noise density stay at their mid-swing values for the whole
+* transition; the noise integrates from 100 kHz, a 10 us observation, to 100 GHz; vctrl, the
+* reference and the previous stage are quiet (each stage counts its own transition only). An
+* output period spans one pull-down and one pull-up of two different stages, so the two add in
+* power. So sigma scales as sqrt(S_i td) / I between corners.
 
 * supplies
 vline vdda 0 {vdd}
@@ -11,7 +19,7 @@ vin vddi 0 {vdd}
 vload vddl 0 {vdd}
 vdut vddt 0 {vdd}
 
-* line at lock, as in the vcdl testbench, for the lock point and the slew
+* line at lock, as in the vcdl testbench, for the lock point and the stage delays
 vref refsrc 0 pulse(0 {vdd} 5n 100p 100p 1u 2u)
 rref refsrc ref 50
 vrun runsrc 0 {vdd}
@@ -49,19 +57,17 @@ xld8 d8b vddl 0 det_in
 xld5 d5b vddl 0 gate_in
 xld6 d6b vddl 0 gate_in
 
-* stage under test: input at its threshold, next stage, two tap buffer inputs and the tap wire
-vdin dutin 0 dc 0.9 ac 1
+* stage under test, output held at VDD/2; hsense reads the held current as a voltage (1 ohm)
+vdin dutin 0 dc 0 ac 1
 vdctl dutvc 0 0.9
 vden duten 0 {vdd}
 xdut dutin dutout dutvc duten vddt 0 dcell
-xnext dutout nextout dutvc duten vddt 0 dcell
-xba dutout vddt 0 gate_in
-xbb dutout vddt 0 gate_in
-cwire dutout 0 3f
+vhold dutout 0 0.9
+hsense sense 0 vhold 1
 
 .control
 set num_threads=1
-save v(xline.t0) v(xline.t4) v(xline.t8) v(vdda) v(dutout)
+save v(xline.t0) v(xline.t3) v(xline.t4) v(xline.t8) v(vdda) i(vhold)
 
 setplot const
 let vdd_v = 0
@@ -76,21 +82,33 @@ let k = 0
 let vtry = 0
 let dtry = 0
 let gtry = 0
-let slew_fall = 0
-let slew_rise = 0
-let vm = 0
-let v40 = 0
-let v60 = 0
+let td_fall = 0
+let td_rise = 0
+let current_fall = 0
+let current_rise = 0
+let fall_var = 0
+let rise_var = 0
+let sigma_fall = 0
+let sigma_rise = 0
+let density_fall = 0
+let density_rise = 0
+let freq = 0
+let npoints = 0
+let x = 0
+let fall_density = 0
+let rise_density = 0
+let fall_integrand = 0
+let rise_integrand = 0
+let width = 0
+let j = 0
 
 op
 let vdd_v = v(vdda)
 let vh = vdd_v/2
 let vhi = vdd_v
-let v40 = 0.4*vdd_v
-let v60 = 0.6*vdd_v
 
 * vctrl for a 10 ns line, regula falsi on one reference edge; the noise needs only the
-* slew near lock, so the search takes a coarse step
+* stage delays near lock, so the search takes a coarse step
 while k < 8
   let vtry = vlo - glo*(vhi - vlo)/(ghi - glo)
   alter vctl dc = $&vtry
@@ -126,40 +144,71 @@ while k < 8
   let k = k + 1
 end
 
-* tap slew at the crossing, running line at the lock point
+* stage delays at lock, third edges of a running line
 alter @vref[pulse] = [ 0 $&vdd_v 5n 100p 100p 4.9n 10n ]
 tran 10p 40n
-meas tran tr trig v(xline.t4) val=$&v40 rise=3 targ v(xline.t4) val=$&v60 rise=3
-meas tran tf trig v(xline.t4) val=$&v60 fall=3 targ v(xline.t4) val=$&v40 fall=3
-let slew_rise = 0.2*vdd_v/tr
-let slew_fall = 0.2*vdd_v/tf
+meas tran td_fall trig v(xline.t3) val=$&vh rise=3 targ v(xline.t4) val=$&vh fall=3
+meas tran td_rise trig v(xline.t3) val=$&vh fall=3 targ v(xline.t4) val=$&vh rise=3
 
-* switching point of the stage under test
+* held stage at the lock point, pull-down (input high) then pull-up (input low)
 alter vdctl dc = $&vtry
-dc vdin 0 $&vdd_v 1m
-meas dc vsw when v(dutout)=$&vh
-let vm = vsw
-
-* output noise at the switching point
-alter vdin dc = $&vm
+alter vhold dc = $&vh
+alter vdin dc = $&vdd_v
+op
+let current_fall = abs(i(vhold))
 * the noise analysis saves nothing while the node list above is in force
 delete all
-noise v(dutout) vdin dec 20 50meg 100g
-let vn = onoise_total
+noise v(sense) vdin dec 20 100k 100g
+setplot previous
+let fall_density = onoise_spectrum^2
+let freq = real(frequency)
+setplot const
+alter vdin dc = 0
+op
+let current_rise = abs(i(vhold))
+noise v(sense) vdin dec 20 100k 100g
+setplot previous
+let rise_density = onoise_spectrum^2
+setplot const
 
-let sigma_fall = vn/slew_fall
-let sigma_rise = vn/slew_rise
+* charge variance over each transition, trapezoids on the weighted density
+let npoints = length(freq)
+let x = pi*freq*td_fall
+let fall_integrand = fall_density*(sin(x)/x)^2*td_fall^2
+let x = pi*freq*td_rise
+let rise_integrand = rise_density*(sin(x)/x)^2*td_rise^2
+let j = 1
+while j < npoints
+  let width = freq[j] - freq[j-1]
+  let fall_var = fall_var + (fall_integrand[j] + fall_integrand[j-1])/2*width
+  let rise_var = rise_var + (rise_integrand[j] + rise_integrand[j-1])/2*width
+  let j = j + 1
+end
+let sigma_fall = sqrt(fall_var)/current_fall
+let sigma_rise = sqrt(rise_var)/current_rise
+* white-equivalent densities, the flat S_i that gives the same charge variance
+let density_fall = 2*fall_var/td_fall
+let density_rise = 2*rise_var/td_rise
+
 let period_jitter_ps = sqrt(sigma_fall^2 + sigma_rise^2)*1e12
-let vn_uv = vn*1e6
-let slew_rise_v_per_ns = slew_rise*1e-9
-let slew_fall_v_per_ns = slew_fall*1e-9
-let switch_point_v = vm
+let pull_down_jitter_ps = sigma_fall*1e12
+let pull_up_jitter_ps = sigma_rise*1e12
+let pull_down_ns = td_fall*1e9
+let pull_up_ns = td_rise*1e9
+let pull_down_current_ua = current_fall*1e6
+let pull_up_current_ua = current_rise*1e6
+let pull_down_noise_pa = sqrt(density_fall)*1e12
+let pull_up_noise_pa = sqrt(density_rise)*1e12
 let vctrl_v = vtry
 echo "vctrl_v = $&vctrl_v"
-echo "switch_point_v = $&switch_point_v"
-echo "noise_uv = $&vn_uv"
-echo "slew_rise_v_per_ns = $&slew_rise_v_per_ns"
-echo "slew_fall_v_per_ns = $&slew_fall_v_per_ns"
+echo "pull_down_ns = $&pull_down_ns"
+echo "pull_up_ns = $&pull_up_ns"
+echo "pull_down_current_ua = $&pull_down_current_ua"
+echo "pull_up_current_ua = $&pull_up_current_ua"
+echo "pull_down_noise_pa = $&pull_down_noise_pa"
+echo "pull_up_noise_pa = $&pull_up_noise_pa"
+echo "pull_down_jitter_ps = $&pull_down_jitter_ps"
+echo "pull_up_jitter_ps = $&pull_up_jitter_ps"
 echo "period_jitter_ps = $&period_jitter_ps"
 .endc
 .end

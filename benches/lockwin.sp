@@ -1,12 +1,7 @@
 * lockwin: decisions for alternating leads and wrong mid taps, and the window
 
-* tap buffer copy, as the line drives the detector
-.subckt tapbuf a y vdda vssa
-xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xn1 m a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp2 y m vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xn2 y m vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends
+* the line's tap buffers drive the detector inputs
+.include $ROOT/benches/loads.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -20,14 +15,14 @@ rref refs refr 50
 rfb fbs fbr 50
 rm5 m5s m5r 50
 rm6 m6s m6r 50
-xb1 refr refi vdda 0 tapbuf
-xb2 refi ref vdda 0 tapbuf
-xb3 fbr fbi vdda 0 tapbuf
-xb4 fbi fb vdda 0 tapbuf
-xb5 m5r m5i vdda 0 tapbuf
-xb6 m5i m5 vdda 0 tapbuf
-xb7 m6r m6i vdda 0 tapbuf
-xb8 m6i m6 vdda 0 tapbuf
+xb1 refr refi vdda 0 tap_buffer
+xb2 refi ref vdda 0 tap_buffer
+xb3 fbr fbi vdda 0 tap_buffer
+xb4 fbi fb vdda 0 tap_buffer
+xb5 m5r m5i vdda 0 tap_buffer
+xb6 m5i m5 vdda 0 tap_buffer
+xb7 m6r m6i vdda 0 tap_buffer
+xb8 m6i m6 vdda 0 tap_buffer
 
 * enable from the controller through a kit buffer
 ven ens 0 pwl(0 0 500p 0 600p {vddd})

@@ -1,12 +1,7 @@
 * pfd: reset pulse at equal edges, arming and disarming
 
-* tap buffer copy, as the line drives the detector
-.subckt tapbuf a y vdda vssa
-xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-xn1 m a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xp2 y m vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xn2 y m vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
-.ends
+* the line's tap buffers drive the detector inputs
+.include $ROOT/benches/loads.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -16,10 +11,10 @@ vref refs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rref refs refr 50
 vfb fbs 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rfb fbs fbr 50
-xbr refr refi vdda 0 tapbuf
-xbr2 refi ref vdda 0 tapbuf
-xbf fbr fbi vdda 0 tapbuf
-xbf2 fbi fb vdda 0 tapbuf
+xbr refr refi vdda 0 tap_buffer
+xbr2 refi ref vdda 0 tap_buffer
+xbf fbr fbi vdda 0 tap_buffer
+xbf2 fbi fb vdda 0 tap_buffer
 
 * detector enable from the controller through a kit buffer
 ven ens 0 pwl(0 0 7n 0 7.1n {vddd} 38n {vddd} 38.1n 0)

@@ -38,9 +38,9 @@ C {lab_pin.sym} 620 190 0 1 {name=l14 lab=pg}
 C {lab_pin.sym} 620 250 0 1 {name=l15 lab=vssa}
 C {lab_pin.sym} 620 220 0 1 {name=l16 lab=vssa}
 T {long L, it sits off across the supply in sleep} 640 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=M7 L=0.2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=M7 L=0.19 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 220 0 0 {name=l17 lab=pg}
 C {lab_pin.sym} 920 250 0 1 {name=l18 lab=vctrl}
 C {lab_pin.sym} 920 190 0 1 {name=l19 lab=vdda}
 C {lab_pin.sym} 920 220 0 1 {name=l20 lab=vdda}
-T {charges 2 pF and the line's 0.66 pF of gates in 40 ns at slow, and is the largest leak in sleep} 940 260 0 0 0.15 0.15 {}
+T {charges 2 pF and the line's 0.66 pF of gates in 40 ns at slow; L 0.19 so that it is the largest leak on vctrl in sleep at tt and fast, and under 200 pA at fast} 940 260 0 0 0.15 0.15 {}

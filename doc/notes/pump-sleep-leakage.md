@@ -41,3 +41,34 @@ The row is met at tt and fast with the leaker but still missed at slow, so the l
 ## Operating points of the leakage runs at slow
 
 The sign-off note about the transient fallback in the cp bench comes from the leakage runs at slow. At 0.5 V and at mid-window (0.735 V) gmin stepping and source stepping both failed, and ngspice fell back to a transient operating point. Those two runs start with the supplies still drawing about 1.5 uA and read +10 pA and +24 pA, so they are unsettled and overstate the upward leak, and leak_max_pa at slow (24 pA) is one of them. The least figure at slow (-0.005 pA) comes from the third run, at VDD - 0.65 V (0.97 V), whose operating point converged directly. So the missed slow figure does not come from the fallback. At tt the three leakage runs converged through dynamic gmin stepping, and at fast every operating point converged directly. The model extraction's own leakage deck (model/pump.sp) reads +0.0005 pA at slow near 0.85 V, the same floor with the other sign. The bench is unchanged.
+
+## Operating points instead of transients
+
+The leakage moved out of the cp bench into its own deck, benches/leak.sp, which holds vctrl at 0.5 V, mid-window and VDD - 0.65 V with pfd, cp, lf and the line's gates in their sleep state, and reads the current of the hold source from three operating points. gmin is 1e-19 S there, four decades under the femtoamperes judged at tt, and the transient fallback of a failed operating point is switched off (`optran 1 1 1 0 0 0`), so a point that does not converge voids the run instead of giving a figure from a circuit that is still charging.
+
+At tt and fast every point converges. At slow none does with gmin under 1e-14 S. The attempts, all on the slow netlist of the bench (`signoff sim signoff/lipclk.toml leak --corner slow`, and hand-run copies of its deck):
+
+| Setting at slow, -40 C | Result |
+|---|---|
+| gmin 1e-12 | converges, 1.03 pA at 0.735 V, which is gmin across the drain junctions |
+| gmin 1e-14 | converges, 0.0101 pA, again in proportion to gmin |
+| gmin 1e-15, 1e-16, 1e-17, 1e-19, 1e-21 | gmin and source stepping fail |
+| gmin 1e-19 with rshunt 1e17 | fails |
+| gmin 1e-19 with rshunt 1e15 | converges, but the shunt outweighs every off device on the inner nodes |
+| gmin 1e-19 with gminsteps 100 | fails |
+| DC sweep of temperature from 85 C down, gmin 1e-19 | converges down to about 0 C, fails below |
+
+The nodes between off devices have conductances far under 1e-19 S at -40 C, so Newton's iteration cannot place them. The figure at slow is a few femtoamperes or less, whatever its sign, and it moves vctrl by under 20 uV in 10 ms.
+
+## Preset switch at L 0.19 um
+
+With the operating points, tt read -0.0004 pA at VDD - 0.65 V (1.15 V), where the pump's down leakage outweighs the preset switch, which then sees only 0.65 V. The switch went from L 0.2 um to 0.19 um at W 4 um, so it is the largest leak at every point (`signoff sim signoff/lipclk.toml leak --corner C`, `cp --corner slow` for the preset time):
+
+| Switch | tt least, most | fast least, most | preset at slow |
+|---|---|---|---|
+| W 4, L 0.2 | -0.0004, 0.028 pA | 17.5, 41.9 pA | 25.6 ns |
+| W 4, L 0.19 (kept) | 0.039, 0.119 pA | 42.8, 110 pA | 26.6 ns |
+| W 4, L 0.18 | 0.152, 0.407 pA | 108, 304 pA | |
+| W 2.5, L 0.18 | 0.179, 0.530 pA | 157, 630 pA | 40.9 ns |
+
+sleep_leakage_upward is met at tt and fast and not measured at slow. With the always-off leaker above, these are three attempts at the row; it stays in signoff/pending for the slow corner.
