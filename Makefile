@@ -91,6 +91,19 @@ test: all
 crossings: all
 	python3 benches/crossings.py --jobs 4
 
+# The period bench with four seeds of 16 mismatch samples on the extracted line, in parallel
+MISMATCH_SEEDS := 1 2 3 4
+
+.PHONY: long-mismatch
+long-mismatch: all
+	@mkdir -p $(BUILD)/long
+	@for seed in $(MISMATCH_SEEDS); do \
+	  signoff sim signoff/lipclk.toml period --corner tt --samples 16 --seed $$seed \
+	    --out $(BUILD)/long/mismatch_$$seed > $(BUILD)/long/mismatch_$$seed.log 2>&1 & \
+	done; wait
+	python3 benches/mismatch_summary.py $(foreach seed,$(MISMATCH_SEEDS),$(BUILD)/long/mismatch_$(seed)/spec/period) \
+	  | tee $(BUILD)/long/mismatch.md
+
 SWEEP = signoff sim benches/sweeps.toml
 
 long: $(LONG_RUNS)
