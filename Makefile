@@ -91,16 +91,16 @@ test: all
 crossings: all
 	python3 benches/crossings.py --jobs 4
 
-# The period bench with four seeds of 16 mismatch samples on the extracted line, in parallel
+# The period bench with four seeds of 16 mismatch samples on the extracted line
 MISMATCH_SEEDS := 1 2 3 4
 
 .PHONY: long-mismatch
 long-mismatch: all
 	@mkdir -p $(BUILD)/long
-	@for seed in $(MISMATCH_SEEDS); do \
+	for seed in $(MISMATCH_SEEDS); do \
 	  signoff sim signoff/lipclk.toml period --corner tt --samples 16 --seed $$seed \
-	    --out $(BUILD)/long/mismatch_$$seed > $(BUILD)/long/mismatch_$$seed.log 2>&1 & \
-	done; wait
+	    --out $(BUILD)/long/mismatch_$$seed 2>&1 | tee $(BUILD)/long/mismatch_$$seed.log || exit 1; \
+	done
 	python3 benches/mismatch_summary.py $(foreach seed,$(MISMATCH_SEEDS),$(BUILD)/long/mismatch_$(seed)/spec/period) \
 	  | tee $(BUILD)/long/mismatch.md
 
