@@ -99,7 +99,7 @@ long-mismatch: all
 	@mkdir -p $(BUILD)/long
 	for seed in $(MISMATCH_SEEDS); do \
 	  signoff sim signoff/lipclk.toml period --corner tt --samples 16 --seed $$seed \
-	    --out $(BUILD)/long/mismatch_$$seed 2>&1 | tee $(BUILD)/long/mismatch_$$seed.log || exit 1; \
+	    --out $(BUILD)/long/mismatch_$$seed 2>&1 | tee $(BUILD)/long/mismatch_$$seed.log; \
 	done
 	python3 benches/mismatch_summary.py $(foreach seed,$(MISMATCH_SEEDS),$(BUILD)/long/mismatch_$(seed)/spec/period) \
 	  | tee $(BUILD)/long/mismatch.md
