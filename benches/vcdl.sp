@@ -71,6 +71,10 @@ let window = 25n
 let long = 100n
 let delay_vmax = 0
 let delay_v05 = 0
+let dead_v05 = 0
+let w0 = 0
+let w8 = 0
+let delay_long = 0
 let vhi = 0
 let ghi = 0
 let vlo = 0
@@ -108,8 +112,7 @@ let delay_vmax = r8 - r0
 let vhi = vdd_v
 let ghi = 1/delay_vmax - 1/tline
 
-* line delay at vctrl = 0.5 V, one edge over a long window; the row only asks for 12.5 ns
-* or more, so a 100 ps step is fine
+* line delay at vctrl = 0.5 V, one edge over a long window, with a 100 ps step
 alter vctl dc = 0.5
 tran 10p 105n 0 100p
 meas tran top8 max v(xline.t8) from=0 to=105n
@@ -117,9 +120,12 @@ if top8 > vh
   meas tran r0 when v(xline.t0)=$&vh rise=1
   meas tran r8 when v(xline.t8)=$&vh rise=1
   let delay_v05 = r8 - r0
+  let dead_v05 = 0
 else
-  * no t8 edge inside the window, so the window is printed as a lower bound
+  * A line that passes no edge is reported dead. The window only stands in as the
+  * search's lower bracket below.
   let delay_v05 = long
+  let dead_v05 = 1
 end
 let vlo = 0.5
 let glo = 1/delay_v05 - 1/tline
@@ -273,7 +279,10 @@ echo "t6_high_ns = $&t6_high_ns"
 echo "t7_high_ns = $&t7_high_ns"
 echo "t8_high_ns = $&t8_high_ns"
 echo "delay_vmax_ns = $&delay_vmax_ns"
-echo "delay_v05_ns = $&delay_v05_ns"
+echo "line_dead_v05 = $&dead_v05"
+if dead_v05 = 0
+  echo "delay_v05_ns = $&delay_v05_ns"
+end
 echo "vctrl_lock_v = $&vctrl_lock_v"
 echo "vctrl_headroom_v = $&vctrl_headroom_v"
 echo "kd_ns_per_v = $&kd_ns_per_v"
@@ -281,22 +290,31 @@ echo "line_delay_ns = $&line_delay_ns"
 echo "line_power_uw = $&line_power_uw"
 echo "vtp_v = $&vtp_v"
 
-* Lowest vctrl at which t0 still swings fully with the 100 MHz reference, bisection between
-* 0.35 V under the lock point and the lock point to about 11 mV. Below the point where t8 stops,
-* t0 keeps setting UP at the detector with no DN to reset it, so the loop climbs back; with t0
-* dead too, neither input moves. t0 is judged over the last two periods, and a pass or fail
-* needs no 10 ps step.
-let fhi = vlock
-let flo = vlock - 0.35
+* t0 at vctrl = 0 V with the 100 MHz reference, where only the pre-stage's floor moves it
 let v10 = 0.1*vdd_v
 let v90 = 0.9*vdd_v
+alter vctl dc = 0
+tran 100p 60n
+meas tran top0 max v(xline.t0) from=40n to=60n
+meas tran bot0 min v(xline.t0) from=40n to=60n
+let t0_swings_v0 = 0
+if (top0 > v90) & (bot0 < v10)
+  let t0_swings_v0 = 1
+end
+echo "t0_swings_v0 = $&t0_swings_v0"
+
+* Lowest vctrl at which t8 still swings fully with the 100 MHz reference, bisection between
+* 0.35 V under the lock point and the lock point to about 11 mV. t8 is judged over the last
+* two periods, and a pass or fail needs no 10 ps step.
+let fhi = vlock
+let flo = vlock - 0.35
 while fk < 5
   let ftry = (flo + fhi)/2
   alter vctl dc = $&ftry
   tran 100p 60n
-  meas tran top0 max v(xline.t0) from=40n to=60n
-  meas tran bot0 min v(xline.t0) from=40n to=60n
-  if top0 > v90 & bot0 < v10
+  meas tran top8 max v(xline.t8) from=40n to=60n
+  meas tran bot8 min v(xline.t8) from=40n to=60n
+  if (top8 > v90) & (bot8 < v10)
     let fhi = ftry
   else
     let flo = ftry
@@ -307,5 +325,34 @@ let vctrl_floor_v = fhi
 let vctrl_floor_margin_v = vlock - fhi
 echo "vctrl_floor_v = $&vctrl_floor_v"
 echo "vctrl_floor_margin_v = $&vctrl_floor_margin_v"
+
+* Periodic t0 to t8 delay at the floor and at 0.5 V where the line still works there. Edges
+* are counted from rest, so the third t8 rise belongs to the third t0 rise even beyond one
+* period. A t8 edge missing from the window leaves no figure, which fails the rows.
+alter vctl dc = $&fhi
+tran 10p 70n
+meas tran w0 when v(xline.t0)=$&vh rise=3
+meas tran w8 when v(xline.t8)=$&vh rise=3
+if w8 > w0
+  let delay_long = (w8 - w0)*1e9
+  echo "delay_floor_ns = $&delay_long"
+  if fhi >= 0.5
+    echo "line_delay_long_ns = $&delay_long"
+  end
+else
+  echo "no third t8 edge within 70 ns at the floor"
+end
+if fhi < 0.5
+  alter vctl dc = 0.5
+  tran 10p 70n
+  meas tran w0 when v(xline.t0)=$&vh rise=3
+  meas tran w8 when v(xline.t8)=$&vh rise=3
+  if w8 > w0
+    let delay_long = (w8 - w0)*1e9
+    echo "line_delay_long_ns = $&delay_long"
+  else
+    echo "no third t8 edge within 70 ns at vctrl = 0.5 V"
+  end
+end
 .endc
 .end

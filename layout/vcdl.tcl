@@ -18,8 +18,8 @@ array set size {
     inverse_en_n     {0.42 0.15}
     enable_p         {0.42 0.15}
     enable_n         {0.42 0.15}
-    tap_first_p      {1.68 0.25}
-    tap_first_n      {0.84 0.25}
+    tap_first_p      {2.52 0.25}
+    tap_first_n      {1.26 0.25}
     tap_second_p     {2.5  0.25}
     tap_second_n     {0.84 0.15}
     load_p           {0.84 0.15}
@@ -83,6 +83,40 @@ set tap_risers {
     {bm B1P {bottom middle top}}
     {tb A2P {bottom top}}
     {db B2P {bottom top}}
+}
+
+# pre-stage floor, a weak inverter from line_in to t0 left of xpre
+array set size {
+    floor_enable_p   {0.42 0.15}
+    floor_enable_n   {0.42 0.15}
+    floor_input_p    {0.84 0.15}
+    floor_input_n    {0.42 0.15}
+    floor_limit_p    {1.68 0.5}
+    floor_limit_n    {0.42 1.5}
+    floor_hold_p     {0.42 0.15}
+    floor_hold_n     {0.42 0.15}
+}
+set floor_columns {
+    {{M88 floor_enable_p en floor_enb vdda}  {M89 floor_enable_n en floor_enb vssa}}
+    {{M90 floor_hold_p en floor_p vdda}       {M86 floor_limit_n en t0 floor_n}}
+    {{M84 floor_limit_p floor_enb t0 floor_p} {M87 floor_hold_n floor_enb floor_n vssa}}
+    {{M83 floor_input_p in floor_p vdda}      {M85 floor_input_n in floor_n vssa}}
+}
+
+# The middle channel keeps the row's vctrl, en and io tracks where the stage has them.
+# floor_enb takes the first free one, since every column shares its gate net.
+proc floor_middle {tracks} {
+    set middle [lmap net [dict get $tracks middle] {expr {$net in {vctrl en io} ? $net : "-"}}]
+    lset middle [lsearch -exact $middle -] floor_enb
+    return $middle
+}
+set floor_tracks [dict create \
+    bottom {- - - - floor_n floor_enb t0} \
+    middle [floor_middle $stage_tracks] \
+    top    {t0 floor_enb floor_p - - -}]
+set floor_risers {
+    {floor_enb M88 {bottom middle top}}
+    {t0 M84 {bottom top}}
 }
 
 # dummies at the row ends, gates tied to their rails through tie columns
@@ -437,12 +471,13 @@ proc cell_width {columns extra} {
 snap internal
 load vcdl
 set tap_load_columns [concat $tap_columns [list $load_column]]
-band stage_band [list $stage_columns $tap_load_columns $left_columns $right_columns] $stage_tracks
+band stage_band [list $stage_columns $tap_load_columns $left_columns $right_columns $floor_columns] $stage_tracks
 
 set stage_width [cell_width $stage_columns [expr {2 * $riser_inset - $edge_margin}]]
 set tap_width [cell_width $tap_load_columns 0]
 set left_width [cell_width $left_columns 0]
 set right_width [cell_width $right_columns 0]
+set floor_width [cell_width $floor_columns 0]
 set io_y [lindex $stage_band(middle) 4]
 set riser_x [expr {$stage_width - $riser_inset}]
 
@@ -478,6 +513,10 @@ via_stack [expr {$left_width - 0.4}] $io_y
 draw_cell vcdl_end_right stage_band $right_columns $right_tracks {} \
     {{middle vctrl both} {middle en both}} $right_width
 
+draw_cell vcdl_floor stage_band $floor_columns $floor_tracks $floor_risers \
+    {{middle io both} {middle vctrl both} {middle en both}} $floor_width
+rect m4 0 [expr {$io_y - 0.17}] $floor_width [expr {$io_y + 0.17}]
+
 # top cell: stages and tap buffers alternate along one row
 load vcdl
 proc place {cell name x y} {
@@ -488,7 +527,8 @@ proc place {cell name x y} {
 
 set stages {xpre x1 x2 x3 x4 x5 x6 x7 x8 xdummy}
 place vcdl_end_left end_left 0 0
-set x $left_width
+place vcdl_floor floor $left_width 0
+set x [expr {$left_width + $floor_width}]
 foreach stage $stages k {0 1 2 3 4 5 6 7 8 9} {
     place vcdl_stage $stage $x 0
     set stage_x($k) $x
@@ -501,6 +541,20 @@ foreach stage $stages k {0 1 2 3 4 5 6 7 8 9} {
 }
 place vcdl_end_right end_right $x 0
 set line_width [expr {$x + $right_width}]
+
+# The floor's t0 crosses xpre on metal4 at the top channel's first track, clear of the
+# line on metal4, from riser to riser.
+proc riser_via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+set floor_t0_y [track_y stage_band top $floor_tracks t0]
+set floor_t0_x [expr {$left_width + [column_edge $floor_columns M84]}]
+set pre_t0_x [expr {$stage_x(0) + $riser_x}]
+riser_via3 $floor_t0_x $floor_t0_y
+riser_via3 $pre_t0_x $floor_t0_y
+rect m4 $floor_t0_x [expr {$floor_t0_y - 0.17}] $pre_t0_x [expr {$floor_t0_y + 0.17}]
 
 # ports and line taps, labelled on metal in this cell
 proc port_label {name layer x1 y1 x2 y2 index} {

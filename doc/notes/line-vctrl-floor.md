@@ -64,10 +64,10 @@ their swing before the lock point.
 
 ## The floor that recovery needs
 
-The full-swing test at t8 turned out to be stricter than the loop needs. The gap bench (`signoff sim benches/sweeps.toml gap --corner tt`, schematic line with the starving NMOS at W 2, a gap of four reference periods at 1 us) took vctrl from 0.875 V to 0.759 V, well under the t8 floor of 0.838 V, and the loop still relocked 266 ns after the reference returned. Below the t8 floor the pre-stage still moves t0, and each t0 edge sets UP at the detector with no t8 edge to reset it, so the pump lifts vctrl back. Only when t0 stops too do both detector inputs stand still. The vcdl bench therefore judges the floor at t0, with a bracket of 0.35 V under the lock point.
+The full-swing test at t8 turned out to be stricter than the loop needs. The gap bench (`signoff sim benches/sweeps.toml gap --corner tt`, schematic line with the starving NMOS at W 2, a gap of four reference periods at 1 us) took vctrl from 0.875 V to 0.759 V, well under the t8 floor of 0.838 V, and the loop still relocked 266 ns after the reference returned. Below the t8 floor the pre-stage still moved t0, and each t0 edge set UP at the detector with no t8 edge to reset it, so the pump lifted vctrl back. Only when t0 stopped too did both detector inputs stand still. With the starving NMOS at W 3 that t0 floor was 0.773, 0.793 and 0.757 V at tt, slow and fast on the drawn line, 0.098, 0.153 and 0.088 V under the lock point.
 
-On the drawn line with the starving NMOS at W 3 this floor is 0.773, 0.793 and 0.757 V at tt, slow and fast, 0.098, 0.153 and 0.088 V under the lock point (`signoff sim signoff/lipclk.toml vcdl --corner C`, extracted vcdl).
+The pre-stage now has a floor of its own (prestage-floor.md), so t0 moves at every vctrl and the t0 floor is gone. The bench checks that t0 swings fully at vctrl = 0 V (t0_swings_v0) and judges the floor at t8 again, with the same bisection and bracket. The t8 floor now sets how deep a gap can go before clk_ready drops, and where a revived line starts. At the floor the t0 to t8 delay with the periodic reference (delay_floor_ns) must stay under two periods, so that a revived line can only lock at one.
 
 ## Status
 
-Open. With the doubled pump current of the second version, a four-period gap at slow takes vctrl down by 177 mV (long-gap4 in doc/long-runs.md), more than the 153 mV of margin, and the loop did not relock there. The pump current that halved the static offset also doubles this drop, so the floor and the offset now pull against each other. A stage whose output edge is short against its delay, for example a starved inverter followed by a plain one, would let the line tolerate a larger factor on the current.
+Open. On the drawn line with the new tap buffers (`signoff sim signoff/lipclk.toml vcdl --corner C`, extracted vcdl) the t8 floor is 0.835, 0.863 and 0.820 V at tt, slow and fast, 0.066, 0.120 and 0.055 V under the lock point, so vctrl_lock_floor misses at tt and fast. The three attempts above aimed at this floor. At slow the line still swings fully at a t0 to t8 delay of 26.9 ns, over the 20 ns of line_delay_longest_working, while at tt and fast it stops near 13 ns. The two rows pull against each other: a floor far under the lock point leaves a long working delay, and a square-law starving current doubles the delay within about 0.3 times the lock point's overdrive.
