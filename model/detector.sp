@@ -5,13 +5,8 @@ lipclk model extraction: detector reset pulse and pump charge at equal edges
 .include @NETLIST@
 .include @STIMULUS@
 
-* the line's detector buffers, which drive d0b and d8b
-.subckt detbuf a y vdda vssa
-xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1
-xn1 m a vssa vssa sky130_fd_pr__nfet_01v8 L=0.25 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1
-xp2 y m vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1
-xn2 y m vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1
-.ends
+* the line's tap buffer, shared with the block benches
+.include @ROOT@/benches/loads.sp
 
 * lockwin's input gate beside the pfd on d0b and d8b
 .subckt gate_in a vdd vss
@@ -28,8 +23,11 @@ vref refs 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)
 rref refs refr 50
 vfb fbs 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)
 rfb fbs fbr 50
-xbr refr d0b vddbuf 0 detbuf
-xbf fbr d8b vddbuf 0 detbuf
+* a first buffer gives the tap's own edge, as in the cp bench
+xbr refr d0i vddbuf 0 tap_buffer
+xbr2 d0i d0b vddbuf 0 tap_buffer
+xbf fbr d8i vddbuf 0 tap_buffer
+xbf2 d8i d8b vddbuf 0 tap_buffer
 xwr d0b vddbuf 0 gate_in
 xwf d8b vddbuf 0 gate_in
 cw_d0 d0b 0 8f

@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import measure as m  # noqa: E402
 
@@ -34,11 +35,26 @@ FINE_SPACING = 0.008
 DEEP_LEVELS = 4
 DEEP_STEP = 0.025
 DEEP_PERIODS = 4
-MAX_PERIODS = 4
+MAX_PERIODS = 5
 LINE_POINTS = 10
+SWING_PERIODS = 2
+FLOOR_RESOLUTION = 0.015
+
+# The pre-stage alone, from under the line's floor down to 0 V
+T0_STEP = 0.1
+T0_PERIODS = 3
 
 WINDOW_RUNS = 6
 WINDOW_SPAN_PS = 400.0
+
+# Up held at UP_FLOOR_V, as the cp bench reads its up floor. A rise of the held current under
+# UP_FLOOR_LEAST after the switch's own settling counts as no floor.
+UP_FLOOR_V = 0.3
+UP_FLOOR_STEP_AT = 5e-9
+UP_FLOOR_STOP = 505e-9
+UP_FLOOR_EARLY = (10e-9, 15e-9)
+UP_FLOOR_LATE = 60e-9
+UP_FLOOR_LEAST = 0.02e-6
 
 LEAK_POINTS = 10
 LEAK_FROM = 150e-9
@@ -50,6 +66,8 @@ REQUIRED_SCALARS = [
 ]
 REQUIRED_TABLES = ["line_delay_ns", "t0_delay_ns", "up_ua", "dn_ua", "leak_pa", "preset_ua"]
 LINE_TABLES = ["line_delay_ns", "t0_delay_ns"]
+# tables that start at the pre-stage's own floor, where it lies under the line's
+T0_TABLES = ["t0_delay_ns"]
 MIN_TABLE_POINTS = 8
 
 # A failed operating point falls back to a transient one and can leave the flops of pfd and
@@ -81,6 +99,7 @@ class Runner:
         text = text.replace("@HEADER@", self.header)
         text = text.replace("@NETLIST@", self.netlist)
         text = text.replace("@STIMULUS@", stimulus_path)
+        text = text.replace("@ROOT@", ROOT)
         with open(stimulus_path, "w") as handle:
             handle.write(stimulus)
         with open(deck_path, "w") as handle:
@@ -202,8 +221,21 @@ def measure_line(columns, plan, vdd):
             return points, (vctrl, True, f"no t0b edge within a period at {vctrl:.4g} V")
         if r8[edge] > level["stop"]:
             return points, (vctrl, False, f"delay longer than the level at {vctrl:.4g} V")
+        if not full_swing(time, columns["v(xline.t8)"], level["stop"], vdd):
+            return points, (vctrl, True, f"t8 short of a full swing at {vctrl:.4g} V")
         points.append((vctrl, t0_delay, delay))
     return points, None
+
+
+def full_swing(time, values, stop, vdd):
+    """True when the line's own t8 passes 10% and 90% of VDD in the last two periods to stop.
+
+    This is the vcdl bench's test for its floor, so the table ends where that bench's does.
+    """
+    window = [value for moment, value in zip(time, values) if stop - SWING_PERIODS * PERIOD <= moment <= stop]
+    if len(window) < 2:
+        raise ExtractError(f"line: no t8 samples in the {SWING_PERIODS} periods to {stop:.4g} s")
+    return max(window) > 0.9 * vdd and min(window) < 0.1 * vdd
 
 
 def merge_line(runs):
@@ -218,6 +250,49 @@ def merge_line(runs):
         points = [point for point in points if point[0] > highest]
     reasons = [failure[2] for _, failure in runs if failure]
     return points, highest, "; ".join(reasons) or None
+
+
+def t0_levels(floor):
+    """Levels for the pre-stage alone: T0_STEP apart under the line's floor, then 0 V."""
+    levels = []
+    level = floor - T0_STEP / 2
+    while level > T0_STEP / 2:
+        levels.append(round(level, 4))
+        level -= T0_STEP
+    return levels + [0.0]
+
+
+def measure_t0(columns, plan, vdd):
+    """t0b delays at each level of a staircase, judged on d0b alone.
+
+    Returns (points, dead): points are (vctrl, t0b delay) in seconds for the levels above the
+    highest level at which d0b lost or missed an edge, and dead is that level or None.
+    """
+    time = columns["time"]
+    half, band = vdd / 2, 0.4 * vdd
+    source = m.crossings(time, columns["v(refsrc)"], half, True, band)
+    r0 = m.crossings(time, columns["v(d0b)"], half, True, band)
+    f0 = m.crossings(time, columns["v(d0b)"], half, False, band)
+
+    passed = []
+    dead = None
+    for level in plan:
+        vctrl = level["vctrl"]
+        edge = level["first"] + 1
+        if edge >= len(source):
+            raise ExtractError(f"t0: the reference has no edge {edge}")
+        alive = edge < len(r0) and phases_normal(r0, f0, r0[edge])
+        delay = r0[edge] - source[edge] if alive else None
+        if alive and not 0 < delay < PERIOD:
+            alive = False
+        if not alive:
+            dead = vctrl if dead is None else max(dead, vctrl)
+            # the edges after a lost one are no longer paired with the reference's
+            break
+        passed.append((vctrl, delay))
+    if dead is not None:
+        passed = [point for point in passed if point[0] > dead]
+    return passed, dead
 
 
 def fit_hyperbola(points):
@@ -346,7 +421,32 @@ def extract_line(runner, vdd):
         if levels:
             runs.append(run_staircase(runner, "line_fill", levels, periods, vdd))
             points, dead, reasons = merge_line(runs)
+
+    # the floor to about 12 mV, as finely as the vcdl bench's bisection
+    levels = refine_levels(points, dead)
+    if levels:
+        runs.append(run_staircase(runner, "line_floor", levels, [MAX_PERIODS] * len(levels), vdd))
+        points, dead, reasons = merge_line(runs)
     return points, reasons
+
+
+def refine_levels(points, dead):
+    """The middle between the lowest passing level and the dead one under it, if they lie apart."""
+    if not points or dead is None or points[0][0] - dead <= FLOOR_RESOLUTION:
+        return []
+    return [round((points[0][0] + dead) / 2, 4)]
+
+
+def extract_t0(runner, floor, vdd):
+    """Pre-stage delays under the line's floor and its own floor (0 V if it never stops)."""
+    levels = t0_levels(floor)
+    plan = plan_staircase(levels, [T0_PERIODS] * len(levels))
+    runner.run("line", staircase_stimulus(plan), ["line.dat"], tag="line_t0")
+    points, dead = measure_t0(line_columns(runner), plan, vdd)
+    if dead is None:
+        return points, 0.0, "t0 moved at every level down to 0 V"
+    lowest = min((point[0] for point in points), default=floor)
+    return points, lowest, f"t0 lost its edges at {dead:.4g} V"
 
 
 def run_staircase(runner, tag, levels, periods, vdd):
@@ -356,7 +456,7 @@ def run_staircase(runner, tag, levels, periods, vdd):
 
 
 def line_columns(runner):
-    columns = runner.data("line.dat", ["v(refsrc)", "v(d0b)", "v(d8b)"])
+    columns = runner.data("line.dat", ["v(refsrc)", "v(d0b)", "v(d8b)", "v(xline.t8)"])
     columns["time"] = next(iter(columns.values()))
     return columns
 
@@ -394,18 +494,77 @@ def leak_current(columns):
     return m.average(time, columns["v(vctrl)"], LEAK_FROM, LEAK_TO), mean
 
 
+def up_floor(columns):
+    """Up floor current and its delay from a run with up set at UP_FLOOR_STEP_AT and held.
+
+    Returns (floor current in A, delay in s, current before the floor opens in A). The floor
+    and its delay are 0 when the held current rises by less than UP_FLOOR_LEAST after the
+    switch has settled.
+    """
+    time = next(iter(columns.values()))
+    current = columns["i(vhold)"]
+    stop = time[-1]
+    if stop < UP_FLOOR_STEP_AT + UP_FLOOR_EARLY[1] + 2 * UP_FLOOR_LATE:
+        raise ExtractError(f"up floor: the run ends at {stop:.4g} s")
+    start = UP_FLOOR_STEP_AT
+    early = m.average(time, current, start + UP_FLOOR_EARLY[0], start + UP_FLOOR_EARLY[1])
+    first = m.average(time, current, stop - UP_FLOOR_LATE, stop - UP_FLOOR_LATE / 2)
+    second = m.average(time, current, stop - UP_FLOOR_LATE / 2, stop)
+    late = (first + second) / 2
+    if abs(second - first) > UP_FLOOR_LEAST / 2 + 0.05 * abs(late - early):
+        raise ExtractError(f"up floor: the held current still moves at the end, {first:.4g} then {second:.4g} A")
+    rise = late - early
+    if rise < UP_FLOOR_LEAST:
+        return 0.0, 0.0, early
+    middle = early + rise / 2
+    crossing = m.crossings(time, current, middle, True, rise / 4)
+    opened = [moment for moment in crossing if moment > start + UP_FLOOR_EARLY[0]]
+    if not opened:
+        raise ExtractError("up floor: the held current never crosses half its rise")
+    return rise, opened[0] - start, early
+
+
 def extract_pump(runner, vdd, vddd, floor):
     stimulus = (f".csparam vdd_grid={vdd:.10g}\n.csparam vddd_grid={vddd:.10g}\n"
+                f".csparam floor_v={UP_FLOOR_V:.10g}\n.csparam floor_stop={UP_FLOOR_STOP:.10g}\n"
                 f".csparam leak_lo={floor:.10g}\n.csparam leak_hi={vdd:.10g}\n"
                 f".csparam leak_points={LEAK_POINTS}\n")
     leak_files = [f"leak_{index}" for index in range(LEAK_POINTS)]
-    runner.run("pump", stimulus, ["pump_up.dat", "pump_dn.dat", "preset.dat"] + leak_files)
+    runner.run("pump", stimulus, ["pump_up.dat", "pump_dn.dat", "up_floor.dat", "preset.dat"] + leak_files)
     names = ["v(vctrl)", "i(vhold)"]
     up = sweep_table(runner.data("pump_up.dat", names), 1, vdd)
     down = sweep_table(runner.data("pump_dn.dat", names), -1, vdd)
     preset = sweep_table(runner.data("preset.dat", names), 1, vdd)
+    held = runner.data("up_floor.dat", names)
+    if any(abs(value - UP_FLOOR_V) > 1e-3 for value in held["v(vctrl)"]):
+        raise ExtractError("up floor: vctrl strays from the held value")
     leak = [leak_current(runner.data(name, ["v(vctrl)", "i(vhold)"])) for name in leak_files]
-    return up, down, preset, leak
+    return up, down, preset, leak, up_floor(held)
+
+
+def tracking_up(up, floor_current, early):
+    """The up table without the floor, and whether the floor had to be taken out.
+
+    A DC sweep holds the floor open when its value at UP_FLOOR_V exceeds the current before
+    the floor opens by more than half the floor. The floor is then taken out as the same
+    current at every vctrl, so that the model adds it only once up has stayed set.
+    """
+    if floor_current <= 0:
+        return up, False
+    if interpolate(up, UP_FLOOR_V) - early < floor_current / 2:
+        return up, False
+    return [(vctrl, max(value - floor_current, 0.0)) for vctrl, value in up], True
+
+
+def floor_note(current, delay, early, removed):
+    if current <= 0:
+        return (f"no up floor: with up held at {UP_FLOOR_V:g} V the current rose by less than "
+                f"{UP_FLOOR_LEAST * 1e6:g} uA from {early * 1e6:.2g} uA, so up_floor_ua is 0")
+    text = (f"up floor: {current * 1e6:.4g} uA at {UP_FLOOR_V:g} V, opening {delay * 1e9:.4g} ns "
+            f"after up is set, added by the model at every vctrl")
+    if removed:
+        text += "; up_ua is the DC sweep less the floor, which the sweep holds open"
+    return text
 
 
 # Detector and pump at equal edges
@@ -577,8 +736,11 @@ def format_params(corner, scalars, tables, notes=()):
     for name in REQUIRED_TABLES:
         if name not in tables:
             raise ExtractError(f"missing table {name}")
+    t0_floor = scalars.get("t0_floor_v", floor)
+    if not 0.0 <= t0_floor <= floor + 1e-9:
+        raise ExtractError(f"t0_floor_v {t0_floor:.4g} lies outside 0 to {floor:.4g} V")
     for name, points in tables.items():
-        check_table(name, points, floor, vdd)
+        check_table(name, points, t0_floor if name in T0_TABLES else floor, vdd)
 
     lines = [f"# generated by model/extract.py at corner {corner}"]
     lines += [f"# {note}" for note in notes]
@@ -638,12 +800,14 @@ def extract(out):
     if abs(line[-1][0] - vdd) > 1e-9:
         raise ExtractError("line: the level at VDD failed")
     floor = line[0][0]
+    t0_below, t0_floor, t0_reason = extract_t0(runner, floor, vdd)
     delays = [(vctrl, delay) for vctrl, _, delay in line]
     vlock = lock_point(delays)
     kd = next((d_low - d_high) / (v_high - v_low) for (v_low, d_low), (v_high, d_high)
               in zip(delays, delays[1:]) if v_low <= vlock <= v_high)
 
-    up, down, preset, leak = extract_pump(runner, vdd, vddd, floor)
+    up, down, preset, leak, (floor_current, floor_delay, floor_early) = extract_pump(runner, vdd, vddd, floor)
+    up, floor_removed = tracking_up(up, floor_current, floor_early)
     icp = (interpolate(up, vlock) + interpolate(down, vlock)) / 2
     if icp <= 0:
         raise ExtractError("pump: no current at the lock point")
@@ -662,6 +826,9 @@ def extract(out):
         "step_sleep_mv": step["step_sleep"] * 1e3,
         "step_wake_mv": step["step_wake"] * 1e3,
         "vctrl_floor_v": floor,
+        "t0_floor_v": t0_floor,
+        "up_floor_ua": floor_current * 1e6,
+        "up_floor_delay_ns": floor_delay * 1e9,
         "vctrl_lock_v": vlock,
         "kd_ns_per_v": kd * 1e9,
         "icp_lock_ua": icp * 1e6,
@@ -671,7 +838,8 @@ def extract(out):
     }
     tables = {
         "line_delay_ns": [(vctrl, delay * 1e9) for vctrl, _, delay in line],
-        "t0_delay_ns": [(vctrl, t0 * 1e9) for vctrl, t0, _ in line],
+        "t0_delay_ns": sorted([(vctrl, t0 * 1e9) for vctrl, t0 in t0_below] +
+                              [(vctrl, t0 * 1e9) for vctrl, t0, _ in line]),
         "up_ua": [(vctrl, value * 1e6) for vctrl, value in up],
         "dn_ua": [(vctrl, value * 1e6) for vctrl, value in down],
         "leak_pa": [(vctrl, value * 1e12) for vctrl, value in leak],
@@ -682,6 +850,8 @@ def extract(out):
         f"process {values['SIGNOFF_PROCESS']}, {vdd:g} V, {values['SIGNOFF_TEMP']} C",
         "line delays are read at d0b and d8b, the detector's copies of t0b and t8b",
         f"vctrl_floor_v is the lowest level of the line table, under it: {failure or 'not run'}",
+        f"t0_floor_v is the lowest level at which d0b still moved, read alone under the line's floor: {t0_reason}",
+        floor_note(floor_current, floor_delay, floor_early, floor_removed),
         "c_vctrl_pf is 20 fC over the rise of vctrl averaged over a reference period, line running",
         "offset_ps is the net charge per cycle at equal edges over the mean DC pump current",
         f"the lock window is the middle of a {step_ps:g} ps bracket",
@@ -691,7 +861,7 @@ def extract(out):
         handle.write(text)
 
     cpu = ", ".join(f"{name} {seconds:.1f} s" for name, seconds in runner.cpu.items())
-    print(f"extract {corner}: line {len(line)} points from {floor:.3f} V, lock {vlock:.4f} V, "
+    print(f"extract {corner}: line {len(line)} points from {floor:.3f} V, t0 from {t0_floor:.3f} V, lock {vlock:.4f} V, "
           f"Kd {kd * 1e9:.1f} ns/V, pump {icp * 1e6:.2f} uA at lock")
     print(f"extract {corner}: offset {charge / icp * 1e12:.2f} ps, reset pulse {pulse * 1e12:.1f} ps, "
           f"window {lead:.1f} and {lag:.1f} ps, C {step['c_vctrl'] * 1e12:.3f} pF, "

@@ -65,11 +65,11 @@ cw_t8 t8b 0 10f
 .control
 set num_threads=1
 option klu
-save v(refsrc) v(d0b) v(d8b) v(vctrl)
+save v(refsrc) v(d0b) v(d8b) v(vctrl) v(xline.t8)
 * no maximum step: reltol=1e-4 from the header sets the step at the edges
 tran 10p $&tstop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata line.dat v(refsrc) v(d0b) v(d8b) v(vctrl)
+wrdata line.dat v(refsrc) v(d0b) v(d8b) v(vctrl) v(xline.t8)
 .endc
 .end

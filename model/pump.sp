@@ -1,6 +1,6 @@
 lipclk model extraction: pump and preset currents, sleep leakage onto vctrl
-* The stimulus file sets the supplies for the control block (vdd_grid, vddd_grid) and the
-* leakage grid (leak_lo, leak_hi, leak_points).
+* The stimulus file sets the supplies for the control block (vdd_grid, vddd_grid), the held
+* up run (floor_v, floor_stop) and the leakage grid (leak_lo, leak_hi, leak_points).
 
 .include @HEADER@
 .include @NETLIST@
@@ -14,8 +14,8 @@ vhold hold 0 0.9
 rhold hold vctrl 1m
 
 * pump switches from a still detector, altered per case: both open
-vup up 0 0
-vupb upb 0 {vdd}
+vup up 0 dc 0 pwl(0 0 1 0)
+vupb upb 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 
@@ -77,9 +77,23 @@ alter vdnb dc = 0
 dc vhold 0 $&vdd_grid $&step
 wrdata pump_dn.dat v(vctrl) i(vhold)
 
-* preset asserted, pump disabled
+* Up set at 5 ns and held, vctrl at floor_v. A floor through the up switch opens only after
+* up has stayed set for a while, which the DC sweeps cannot tell apart.
 alter vdn dc = 0
 alter vdnb dc = $&vdd_grid
+alter rhold 10
+setplot const
+alter vhold dc = $&floor_v
+alter @vup[pwl] = [ 0 0 5n 0 5.1n $&vdd_grid ]
+alter @vupb[pwl] = [ 0 $&vdd_grid 5n $&vdd_grid 5.1n 0 ]
+tran 0.5n $&floor_stop 0 0.5n
+wrdata up_floor.dat v(vctrl) i(vhold)
+alter rhold 1m
+setplot const
+alter @vup[pwl] = [ 0 0 1 0 ]
+alter @vupb[pwl] = [ 0 $&vdd_grid 1 $&vdd_grid ]
+
+* preset asserted, pump disabled
 alter ven dc = 0
 alter vpre dc = $&vddd_grid
 dc vhold 0 $&vdd_grid $&step

@@ -6,13 +6,8 @@ lipclk model extraction: lock window by bisection of the feedback lead and lag
 .include @NETLIST@
 .include @STIMULUS@
 
-* the line's detector buffers, which drive d0b, d5b, d6b and d8b
-.subckt detbuf a y vdda vssa
-xp1 m a vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1
-xn1 m a vssa vssa sky130_fd_pr__nfet_01v8 L=0.25 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1
-xp2 y m vdda vdda sky130_fd_pr__pfet_01v8 L=0.25 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1
-xn2 y m vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1
-.ends
+* the line's tap buffer, shared with the block benches
+.include @ROOT@/benches/loads.sp
 
 * the pfd's input gate beside lockwin on d0b and d8b
 .subckt gate_in a vdd vss
@@ -34,10 +29,15 @@ vfb fbs 0 pwl(0 0 1 0)
 rfb fbs fbr 50
 rm5 m5s m5r 50
 rm6 m6s m6r 50
-xb0 refr d0b vddbuf 0 detbuf
-xb8 fbr d8b vddbuf 0 detbuf
-xb5 m5r d5b vddbuf 0 detbuf
-xb6 m6r d6b vddbuf 0 detbuf
+* a first buffer gives the tap's own edge, as in the lockwin bench
+xb0 refr d0i vddbuf 0 tap_buffer
+xb0b d0i d0b vddbuf 0 tap_buffer
+xb8 fbr d8i vddbuf 0 tap_buffer
+xb8b d8i d8b vddbuf 0 tap_buffer
+xb5 m5r d5i vddbuf 0 tap_buffer
+xb5b d5i d5b vddbuf 0 tap_buffer
+xb6 m6r d6i vddbuf 0 tap_buffer
+xb6b d6i d6b vddbuf 0 tap_buffer
 xp0 d0b vddbuf 0 gate_in
 xp8 d8b vddbuf 0 gate_in
 cw_d0 d0b 0 8f

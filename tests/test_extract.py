@@ -56,7 +56,8 @@ def line_waveforms(plan, t0_delay, delay, lose=None, fall_delay=None):
     time, ref = edges_signal(source, [s + x.PERIOD / 2 for s in source], stop)
     _, d0 = edges_signal(r0, f0, stop)
     _, d8 = edges_signal(r8, f8, stop)
-    return {"time": time, "v(refsrc)": ref, "v(d0b)": d0, "v(d8b)": d8}
+    # the line's own t8 is the inverse of d8b with a full swing unless a test says otherwise
+    return {"time": time, "v(refsrc)": ref, "v(d0b)": d0, "v(d8b)": d8, "v(xline.t8)": [VDD - v for v in d8]}
 
 
 def known_delay(vctrl):
@@ -133,6 +134,34 @@ def test_line_without_edges_is_dead():
     assert points == [] and failure[1] is True
 
 
+def test_line_t8_short_of_a_full_swing_is_dead():
+    plan = x.plan_staircase([1.8, 1.2, 0.9], [3, 3, 3])
+    columns = line_waveforms(plan, known_t0, known_delay)
+    # t8 stops at 0.3 V from the third level on, while the detector's copy still switches
+    stop = plan[1]["stop"]
+    columns["v(xline.t8)"] = [max(v, 0.3) if t > stop else v
+                              for t, v in zip(columns["time"], columns["v(xline.t8)"])]
+    points, failure = x.measure_line(columns, plan, VDD)
+    assert [point[0] for point in points] == [1.8, 1.2]
+    assert failure[0] == 0.9 and failure[1] is True and "full swing" in failure[2]
+
+
+def test_line_without_t8_samples_fails():
+    plan = x.plan_staircase([1.8], [3])
+    columns = line_waveforms(plan, known_t0, known_delay)
+    columns["time"] = [t for t in columns["time"] if t < 5 * NS]
+    with pytest.raises(x.ExtractError):
+        x.full_swing(columns["time"], columns["v(xline.t8)"], plan[0]["stop"], VDD)
+
+
+def test_refine_level_halves_the_last_step():
+    points = [(0.81, 1, 15), (0.835, 1, 13.5), (0.9, 1, 10)]
+    assert x.refine_levels(points, 0.785) == [0.7975]
+    assert x.refine_levels(points, 0.80) == []
+    assert x.refine_levels(points, None) == []
+    assert x.refine_levels([], 0.7) == []
+
+
 def test_merge_keeps_points_above_the_highest_dead_level_in_either_order():
     coarse = ([(1.8, 1, 3), (1.0, 1, 6), (0.9, 1, 8)], None)
     fine = ([(0.88, 1, 9), (0.85, 1, 11)], (0.83, True, "no edge at 0.83 V"))
@@ -191,6 +220,94 @@ def sweep(values, top=VDD):
     count = len(values)
     scale = [top * index / (count - 1) for index in range(count)]
     return {"v-sweep": scale, "v(vctrl)": list(scale), "i(vhold)": values}
+
+
+# pre-stage under the line's floor
+
+def test_t0_levels_step_down_to_zero():
+    levels = x.t0_levels(0.81)
+    assert levels[0] == pytest.approx(0.81 - x.T0_STEP / 2)
+    assert levels[-1] == 0.0
+    assert all(b < a for a, b in zip(levels, levels[1:]))
+    assert all(abs((a - b) - x.T0_STEP) < 1e-9 for a, b in zip(levels, levels[1:-1]))
+
+
+def test_t0_delays_known_answer_down_to_zero():
+    levels = [0.6, 0.3, 0.0]
+    plan = x.plan_staircase(levels, [3, 3, 3])
+    delay = lambda v: (1.2 + 2.0 * (0.8 - v)) * NS
+    columns = line_waveforms(plan, delay, lambda v: 12 * NS)
+    points, dead = x.measure_t0(columns, plan, VDD)
+    assert dead is None
+    assert [point[0] for point in points] == levels
+    for vctrl, value in points:
+        assert value == pytest.approx(delay(vctrl), abs=2e-12)
+
+
+def test_t0_that_stops_ends_the_table():
+    levels = [0.6, 0.3, 0.0]
+    plan = x.plan_staircase(levels, [3, 3, 3])
+    columns = line_waveforms(plan, lambda v: 1.5 * NS, lambda v: 12 * NS)
+    stop = plan[1]["start"]
+    columns["v(d0b)"] = [value if moment < stop else 0.0 for moment, value in zip(columns["time"], columns["v(d0b)"])]
+    points, dead = x.measure_t0(columns, plan, VDD)
+    assert [point[0] for point in points] == [0.6]
+    assert dead == 0.3
+
+
+# up floor
+
+def floor_trace(early, floor, delay, stop=x.UP_FLOOR_STOP, rise=5e-9):
+    time = [index * 0.5e-9 for index in range(int(stop / 0.5e-9) + 1)]
+    start = x.UP_FLOOR_STEP_AT
+    current = []
+    for t in time:
+        value = 0.0 if t < start else early
+        opened = t - start - delay
+        if floor and opened > -rise / 2:
+            value += floor * min(1.0, (opened + rise / 2) / rise)
+        current.append(value)
+    return {"time": time, "v(vctrl)": [x.UP_FLOOR_V] * len(time), "i(vhold)": current}
+
+
+def test_up_floor_known_answer():
+    floor, delay, early = x.up_floor(floor_trace(1e-9, 0.3e-6, 40e-9))
+    assert floor == pytest.approx(0.3e-6, rel=0.01)
+    assert delay == pytest.approx(40e-9, abs=0.5e-9)
+    assert early == pytest.approx(1e-9, rel=0.01)
+    floor, delay, _ = x.up_floor(floor_trace(1e-9, 0.6e-6, 80e-9))
+    assert floor == pytest.approx(0.6e-6, rel=0.01)
+    assert delay == pytest.approx(80e-9, abs=0.5e-9)
+
+
+def test_no_up_floor_reads_zero():
+    assert x.up_floor(floor_trace(1e-9, 0.0, 0.0))[:2] == (0.0, 0.0)
+    assert x.up_floor(floor_trace(1e-9, 0.01e-6, 40e-9))[:2] == (0.0, 0.0)
+
+
+def test_up_floor_still_opening_or_cut_short_fails():
+    with pytest.raises(x.ExtractError):
+        x.up_floor(floor_trace(1e-9, 0.3e-6, 440e-9, rise=100e-9))
+    with pytest.raises(x.ExtractError):
+        x.up_floor(floor_trace(1e-9, 0.3e-6, 40e-9, stop=100e-9))
+
+
+def test_tracking_up_takes_out_a_floor_that_the_sweep_holds_open():
+    up = [(0.1 * k, 1e-9 + 0.3e-6 + 10e-6 * max(0.0, 0.1 * k - 0.4)) for k in range(19)]
+    table, removed = x.tracking_up(up, 0.3e-6, 1e-9)
+    assert removed
+    assert x.interpolate(table, 0.3) == pytest.approx(1e-9, abs=1e-12)
+    assert x.interpolate(table, 1.0) == pytest.approx(1e-9 + 6e-6, rel=1e-6)
+    bare = [(v, value - 0.3e-6) for v, value in up]
+    table, removed = x.tracking_up(bare, 0.3e-6, 1e-9)
+    assert not removed and table == bare
+    assert x.tracking_up(up, 0.0, 1e-9) == (up, False)
+
+
+def test_floor_note_says_when_there_is_none():
+    assert x.floor_note(0.0, 0.0, 1e-9, False).startswith("no up floor")
+    assert "0.3 uA" in x.floor_note(0.3e-6, 40e-9, 1e-9, True)
+    assert "less the floor" in x.floor_note(0.3e-6, 40e-9, 1e-9, True)
 
 
 def test_sweep_sign_and_range():
