@@ -27,6 +27,7 @@ module lipclk_model (
     localparam int TABLE_MAX  = 512;
     localparam int MIN_POINTS = 8;
     localparam int SCALARS    = 10;
+    localparam int OPTIONAL   = 3;
 
     // Tables may stop this close to the floor and to VDD
     localparam real COVER_V = 0.001;
@@ -42,21 +43,31 @@ module lipclk_model (
                                      "offset_ps", "window_lead_ps", "window_lag_ps",
                                      "step_sleep_mv", "step_wake_mv", "vctrl_floor_v"};
 
+    // Files written before the pre-stage was measured on its own have no
+    // t0_floor_v, and t0 then stops with the line as their tables say. A file
+    // without up_floor_ua has no up floor.
+    string optional_names[OPTIONAL] = '{"t0_floor_v", "up_floor_ua", "up_floor_delay_ns"};
+
     real table_v[TABLES][TABLE_MAX];
     real table_y[TABLES][TABLE_MAX];
     int  table_size[TABLES];
     real scalar_value[SCALARS];
     bit  scalar_seen[SCALARS];
+    real optional_value[OPTIONAL];
+    bit  optional_seen[OPTIONAL];
 
     real vdd_v, period_ns, c_vctrl_pf, reset_pulse_ps, offset_ps;
     real window_lead_ps, window_lag_ps, step_sleep_mv, step_wake_mv, vctrl_floor_v;
+    real t0_floor_v, up_floor_ua, up_floor_delay_ns;
     string params_file;
     bit params_ready = 1'b0;
 
     // Observables for benches. phase_error_ps is t8b's edge minus t0b's at
-    // the last comparison, positive when the feedback lags.
+    // the last comparison, positive when the feedback lags. line_dead is the
+    // eight stages under vctrl_floor_v, t0_dead the pre-stage under t0_floor_v.
     real     vctrl = 0.0;
     bit      line_dead = 1'b1;
+    bit      t0_dead = 1'b1;
     real     phase_error_ps = 0.0;
     longint  comparisons = 0;
     realtime compared_at = 0.0;
@@ -86,6 +97,12 @@ module lipclk_model (
         return -1;
     endfunction
 
+    function automatic int optional_index(input string name);
+        for (int i = 0; i < OPTIONAL; i++)
+            if (optional_names[i] == name) return i;
+        return -1;
+    endfunction
+
     task automatic read_params(input string path);
         integer fd, count, number, index;
         string text, kind, name, extra;
@@ -109,6 +126,13 @@ module lipclk_model (
                         $fatal(1, "model: %s line %0d repeats %s", path, number, name);
                     scalar_value[index] = x;
                     scalar_seen[index] = 1'b1;
+                end
+                index = optional_index(name);
+                if (index >= 0) begin
+                    if (optional_seen[index])
+                        $fatal(1, "model: %s line %0d repeats %s", path, number, name);
+                    optional_value[index] = x;
+                    optional_seen[index] = 1'b1;
                 end
             end else if (kind == "t") begin
                 count = $sscanf(text, "%s %s %f %f %s", kind, name, x, y, extra);
@@ -143,18 +167,24 @@ module lipclk_model (
         step_sleep_mv  = scalar_value[7];
         step_wake_mv   = scalar_value[8];
         vctrl_floor_v  = scalar_value[9];
+        t0_floor_v     = optional_seen[0] ? optional_value[0] : vctrl_floor_v;
+        up_floor_ua    = optional_seen[1] ? optional_value[1] : 0.0;
+        up_floor_delay_ns = optional_seen[2] ? optional_value[2] : 0.0;
+        if (up_floor_ua > 0.0 && !optional_seen[2])
+            $fatal(1, "model: %s gives up_floor_ua without up_floor_delay_ns", path);
         if (vdd_v <= 0.0 || period_ns <= 0.0 || c_vctrl_pf <= 0.0 || reset_pulse_ps < 0.0 ||
-            window_lead_ps <= 0.0 || window_lag_ps <= 0.0)
+            window_lead_ps <= 0.0 || window_lag_ps <= 0.0 || t0_floor_v < 0.0 ||
+            t0_floor_v > vctrl_floor_v + COVER_V || up_floor_ua < 0.0 || up_floor_delay_ns < 0.0)
             $fatal(1, "model: %s has a scalar out of range", path);
 
         for (int i = 0; i < TABLES; i++) begin
             if (table_size[i] < MIN_POINTS)
                 $fatal(1, "model: %s has %0d points of %s, at least %0d needed",
                        path, table_size[i], table_names[i], MIN_POINTS);
-            if (table_v[i][0] > vctrl_floor_v + COVER_V ||
+            if (table_v[i][0] > (i == T0_DELAY ? t0_floor_v : vctrl_floor_v) + COVER_V ||
                 table_v[i][table_size[i] - 1] < vdd_v - COVER_V)
-                $fatal(1, "model: %s: table %s does not cover %.3f V to %.3f V",
-                       path, table_names[i], vctrl_floor_v, vdd_v);
+                $fatal(1, "model: %s: table %s does not cover %.3f V to %.3f V", path,
+                       table_names[i], i == T0_DELAY ? t0_floor_v : vctrl_floor_v, vdd_v);
         end
         foreach (table_y[i, j])
             if ((i == LINE_DELAY || i == T0_DELAY) && j < table_size[i] && table_y[i][j] <= 0.0)
@@ -208,6 +238,7 @@ module lipclk_model (
     bit      preset_on = 1'b0;
     logic    up = 1'b0;
     logic    dn = 1'b0;
+    bit      floor_open = 1'b0;
     event    retime;
 
     // dV/dt in V/ns: uA over pF is 1e-3 V/ns, pA over pF is 1e-9 V/ns
@@ -216,6 +247,7 @@ module lipclk_model (
         current_ua = 0.0;
         if (pump_on) begin
             if (up) current_ua += table_at(UP, volts);
+            if (up && floor_open) current_ua += up_floor_ua;
             if (dn) current_ua -= table_at(DN, volts);
         end else begin
             current_ua = table_at(LEAK, volts) * 1e-6;
@@ -234,12 +266,26 @@ module lipclk_model (
         return volts;
     endfunction
 
+    // A bench may hold vctrl, as a source would, until it lets go
+    bit  held = 1'b0;
+    real held_v = 0.0;
+
+    function automatic void mark_levels();
+        vctrl = v;
+        line_dead = v < vctrl_floor_v;
+        t0_dead = v < t0_floor_v;
+    endfunction
+
     // Midpoint steps, at most 1 ns and 5 mV while a current flows
     task automatic advance();
         realtime now;
         real step, first, second;
         now = $realtime;
         if (!params_ready) return;
+        if (held) begin
+            v = held_v;
+            integrated_to = now;
+        end
         while (now - integrated_to > 1e-7) begin
             step = now - integrated_to;
             if (flowing() && step > STEP_FLOWING) step = STEP_FLOWING;
@@ -252,14 +298,27 @@ module lipclk_model (
             integrated_to += step;
         end
         integrated_to = now;
-        vctrl = v;
-        line_dead = v < vctrl_floor_v;
+        mark_levels();
     endtask
 
     task automatic jump(input real volts);
+        if (held) return;
         v = clamp(v + volts);
-        vctrl = v;
-        line_dead = v < vctrl_floor_v;
+        mark_levels();
+    endtask
+
+    task automatic hold_vctrl(input real volts);
+        advance();
+        held = 1'b1;
+        held_v = clamp(volts);
+        advance();
+        -> retime;
+    endtask
+
+    task automatic release_vctrl();
+        advance();
+        held = 1'b0;
+        -> retime;
     endtask
 
     // Keeps vctrl current for benches between events: every nanosecond while
@@ -303,7 +362,7 @@ module lipclk_model (
 
     always @(line_in) begin
         advance();
-        if (params_ready && !line_dead)
+        if (params_ready && !t0_dead)
             t0b <= #(table_at(T0_DELAY, v)) !line_in;
     end
 
@@ -323,6 +382,15 @@ module lipclk_model (
         end
     end
 
+    // A stage that loses an edge while the line is dead still settles to the
+    // inverse of its input, as static CMOS does, so a revived line is put back
+    // in that state at once. Otherwise a lone lost edge would leave t8b of the
+    // wrong sign and let the loop lock at one and a half periods.
+    always @(line_dead)
+        if (params_ready && !line_dead)
+            for (int k = 1; k <= 8; k++)
+                if (stage[k] == stage[k - 1]) stage[k] = !stage[k - 1];
+
     assign t5b = stage[5];
     assign t6b = stage[6];
     assign t8b = stage[8];
@@ -334,6 +402,8 @@ module lipclk_model (
     realtime up_at_time, dn_at_time;
     int      clear_request = 0;
     int      clear_due = 0;
+    int      floor_request = 0;
+    int      floor_due = 0;
 
     task automatic detector_set(input bit up_side);
         if (up_side ? up : dn) return;
@@ -341,6 +411,10 @@ module lipclk_model (
         if (up_side) begin
             up = 1'b1;
             up_at_time = $realtime;
+            if (up_floor_ua > 0.0) begin
+                floor_request++;
+                floor_due <= #(up_floor_delay_ns) floor_request;
+            end
         end else begin
             dn = 1'b1;
             dn_at_time = $realtime;
@@ -362,6 +436,8 @@ module lipclk_model (
         up = 1'b0;
         dn = 1'b0;
         clearing = 1'b0;
+        floor_open = 1'b0;
+        floor_request++;
         if (pump_on) begin
             up_ua = table_at(UP, v);
             dn_ua = table_at(DN, v);
@@ -388,6 +464,14 @@ module lipclk_model (
     always @(clear_due)
         if (clearing && clear_due == clear_request) detector_clear();
 
+    // The up floor opens only once up has stayed set for up_floor_delay_ns
+    always @(floor_due)
+        if (up && floor_due == floor_request) begin
+            advance();
+            floor_open = 1'b1;
+            -> retime;
+        end
+
     always @(pfd_en)
         if (pfd_en !== 1'b1) begin
             advance();
@@ -395,7 +479,9 @@ module lipclk_model (
             up = 1'b0;
             dn = 1'b0;
             clearing = 1'b0;
+            floor_open = 1'b0;
             clear_request++;
+            floor_request++;
             -> retime;
         end
 

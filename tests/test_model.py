@@ -129,6 +129,64 @@ def test_known_answers(unit_design):
     assert figures["t0_edges_under_floor"] == 0
 
 
+def test_pre_stage_stops_with_the_line_without_its_own_floor(unit_design):
+    figures = unit_figures(unit_design, PARAMS)
+    assert figures["t0_edges_dead_line"] == 0
+    assert figures["up_held"] == 0
+
+
+def pre_stage_floor(line):
+    # t0 moves down to 0 V with the delay of the table's lowest point
+    if line.startswith("s vctrl_floor_v "):
+        return line + "\ns t0_floor_v 0"
+    if line == "t t0_delay_ns 0.773 1.232":
+        return "t t0_delay_ns 0 1.232\n" + line
+    return line
+
+
+def test_pre_stage_floor_keeps_up_set_on_a_dead_line(unit_design, tmp_path):
+    figures = unit_figures(unit_design, variant(tmp_path, pre_stage_floor))
+    assert figures["t0_edges_dead_line"] == 4
+    assert figures["t8_edges_dead_line"] == 0
+    assert figures["up_held"] == 1
+    # the up table holds its lowest value, 10.13 uA, under 0.7 V: 20 ns of it on 2.7 pF
+    assert figures["up_20ns_mv"] == pytest.approx(10.13 * 20 / 2.7, rel=1e-3)
+
+
+def test_up_floor_adds_after_its_delay(unit_design, tmp_path):
+    def floor(line):
+        line = pre_stage_floor(line)
+        if line.startswith("s vctrl_floor_v "):
+            return line + "\ns up_floor_ua 1.35\ns up_floor_delay_ns 2"
+        return line
+
+    figures = unit_figures(unit_design, variant(tmp_path, floor))
+    # 1.35 uA more for the last 18 of the 20 ns
+    assert figures["up_20ns_mv"] == pytest.approx((10.13 * 20 + 1.35 * 18) / 2.7, rel=1e-3)
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("s up_floor_ua 1", "without up_floor_delay_ns"),
+    ("s t0_floor_v 0.9", "out of range"),
+    ("s up_floor_ua -1\ns up_floor_delay_ns 2", "out of range"),
+    ("s t0_floor_v 0.2\ns t0_floor_v 0.1", "repeats t0_floor_v"),
+])
+def test_bad_floor_scalars_stop(design, tmp_path, extra, message):
+    params = variant(tmp_path, lambda line: line + "\n" + extra if line.startswith("s vctrl_floor_v ") else line)
+    result = simulate(design, params, tmp_path, "+cycles=0", "+curve=0", "+gaps=0", "+wakes=0")
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+def test_t0_table_must_reach_the_pre_stage_floor(design, tmp_path):
+    def floor(line):
+        return line + "\ns t0_floor_v 0" if line.startswith("s vctrl_floor_v ") else line
+
+    result = simulate(design, variant(tmp_path, floor), tmp_path, "+cycles=0", "+curve=0", "+gaps=0", "+wakes=0")
+    assert result.returncode != 0
+    assert "t0_delay_ns does not cover 0.000 V" in result.stdout + result.stderr
+
+
 def test_sleep_leakage_scale(unit_design, tmp_path):
     # 2700 pA on 2.7 pF is 1 mV a microsecond
     def leak(line):

@@ -17,14 +17,30 @@ module model_unit_tb;
 
     realtime t0_rise, t5_fall, t8_rise, up_rise, dn_rise;
     int      t0_edges = 0;
+    int      t8_edges = 0;
+    real     up_rise_v;
 
     always @(posedge core.t0b) begin
         t0_rise = $realtime;
         t0_edges++;
     end
     always @(negedge core.t5b) t5_fall = $realtime;
-    always @(posedge core.t8b) t8_rise = $realtime;
-    always @(posedge core.up) up_rise = $realtime;
+    always @(posedge core.t8b) begin
+        t8_rise = $realtime;
+        t8_edges++;
+    end
+    always @(posedge core.up) begin
+        up_rise = $realtime;
+        core.advance();
+        up_rise_v = core.vctrl;
+    end
+
+    // vctrl 20 ns after up rose on a dead line, before the bench ends
+    always @(posedge core.up)
+        if (core.line_dead) begin
+            #20.0 core.advance();
+            if (core.up) $display("up_20ns_mv = %.6f", (core.vctrl - up_rise_v) * 1e3);
+        end
     always @(posedge core.dn) dn_rise = $realtime;
 
     real     start;
@@ -90,6 +106,18 @@ module model_unit_tb;
         t0_edges = 0;
         repeat (3) cycle();
         $display("t0_edges_under_floor = %0d", t0_edges);
+
+        // armed on a dead line: with a live pre-stage up sets and stays set
+        set_vctrl(0.3);
+        t0_edges = 0;
+        t8_edges = 0;
+        pump_en = 1'b1;
+        pfd_en = 1'b1;
+        up_rise = 0.0;
+        repeat (4) cycle();
+        $display("t0_edges_dead_line = %0d", t0_edges);
+        $display("t8_edges_dead_line = %0d", t8_edges);
+        $display("up_held = %0d", core.up);
         $finish;
     end
 
