@@ -18,10 +18,22 @@ FIGURES = [
     "cold_lock_ns", "lock_vctrl_v", "phase_error_ps", "loop_gain",
     "record_cycles", "relock_worst_ns", "relock_mean_ns", "relock_best_ns",
     "relock_20us_ns", "relock_100us_ns", "relock_1ms_ns", "relock_3ms_ns", "relock_10ms_ns",
-    "drift_10ms_mv", "early_rises",
+    "drift_10ms_mv", "gap_cases", "gap_relock_worst_ns", "gap_unrecovered", "wake_cases",
+    "wake_relock_worst_ns", "wake_unrecovered", "recovery_early_rises", "early_rises",
 ]
 
-OUTPUTS = ["model_cold_lock.csv", "model_record.csv", "model_sleep_curve.csv"]
+# The long transistor runs of doc/long-runs.md, as the records bench replays them
+CASES = {
+    "long-gap4": ["+missing=4"],
+    "long-gap50-relock": ["+missing=50"],
+    "long-harmonic": ["+drop=0.3"],
+    "long-wake-low": ["+hold=0.3"],
+}
+CASE_FIGURES = ["cold_lock_ns", "case_relocked", "case_relock_ns", "case_vctrl_least_v",
+                "case_early_rises", "early_rises"]
+
+OUTPUTS = ["model_cold_lock.csv", "model_record.csv", "model_sleep_curve.csv",
+           "model_gap_record.csv", "model_wake_record.csv"]
 
 NAME = re.compile(r"[a-z][a-z0-9_]*")
 
@@ -89,6 +101,8 @@ def run(command, log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", help="parameter file to use instead of a new extraction")
+    parser.add_argument("--case", choices=sorted(CASES),
+                        help="replay one long transistor run instead of the records")
     args = parser.parse_args(argv)
 
     try:
@@ -121,20 +135,24 @@ def main(argv=None):
         design = os.path.join(folder, "model_records.vvp")
         run(["iverilog", "-g2012", "-Wall", "-I", "tb", "-o", design] + SOURCES,
             os.path.join(folder, "iverilog.log"))
-        for name in OUTPUTS:
+        outputs = ["model_cold_lock.csv"] if args.case else OUTPUTS
+        for name in outputs:
             if os.path.exists(os.path.join(folder, name)):
                 os.remove(os.path.join(folder, name))
+        command = ["vvp", "-n", design, f"+params={params}", f"+tcq={tcq_for(vdd)}", f"+out={folder}"]
+        if args.case:
+            command += [f"+case={args.case}"] + CASES[args.case]
+        log = os.path.join(folder, f"model_{args.case or 'records'}.log")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = run(["vvp", "-n", design, f"+params={params}", f"+tcq={tcq_for(vdd)}",
-                    f"+out={folder}"], os.path.join(folder, "model_records.log"))
+        text = run(command, log)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-        figures = parse_figures(text, FIGURES)
+        figures = parse_figures(text, CASE_FIGURES if args.case else FIGURES)
         repeated = sorted(set(figures) & set(extracted))
         if repeated:
             raise ModelError("the extraction and the records bench both print " + ", ".join(repeated))
         figures.update(extracted)
-        for name in OUTPUTS:
+        for name in outputs:
             path = os.path.join(folder, name)
             if not os.path.isfile(path) or os.path.getsize(path) == 0:
                 raise ModelError(f"the records bench wrote no {name}")

@@ -26,7 +26,13 @@ module ctrl_model_tb;
     localparam int POR_CYCLES      = 5;
     localparam int START_SAMPLES   = 10;
     localparam int GATED_CYCLES    = 200;
-    localparam int WATCHDOG_CYCLES = 60000;
+    localparam int WATCHDOG_CYCLES = 80000;
+    localparam int RECOVER_CYCLES  = 2000;
+    localparam int STABLE_CYCLES   = 32;
+
+    // The model carries both floors when t0 moves at every vctrl and the pump
+    // has up current at 0 V; only then must any gap relock by itself
+    localparam real FLOOR_UA = 0.05;
 
     `include "model_loop.svh"
 
@@ -554,10 +560,28 @@ module ctrl_model_tb;
                            sleep_reference_edges - edges_before, sleep_gated_edges - gated_before, relock_ns));
     endtask
 
-    // A reference gap while locked. After a short gap a live line must relock
-    // by itself. Once the line is dead, or after a long gap, clk_ready must
-    // fall soon after the reference returns and stay low, and por_n restarts
-    // the macro.
+    function automatic bit floors_carried();
+        return core.t0_floor_v <= 0.0 && core.up_at(0.0) + core.up_floor_ua >= FLOOR_UA;
+    endfunction
+
+    // clk_ready high and in lock for STABLE_CYCLES within RECOVER_CYCLES
+    task automatic await_relock(output bit relocked);
+        int count, stable;
+        count = 0;
+        stable = 0;
+        while (count < RECOVER_CYCLES && stable < STABLE_CYCLES) begin
+            @(posedge refclk);
+            count++;
+            stable = clk_ready === 1'b1 && in_lock() ? stable + 1 : 0;
+        end
+        relocked = stable >= STABLE_CYCLES;
+    endtask
+
+    // A reference gap while locked. With both floors in the model every gap
+    // must relock by itself. Without them a short gap on a live line must
+    // relock by itself, and once the line is dead, or after a long gap,
+    // clk_ready must fall soon after the reference returns and stay low, and
+    // por_n restarts the macro.
     task automatic gap(input int missing, input bit long_gap);
         realtime back_at;
         int      deaths_before;
@@ -571,6 +595,25 @@ module ctrl_model_tb;
         deaths_before = deaths;
         reference_gap(missing, back_at);
         vctrl_back = core.vctrl;
+
+        if (floors_carried()) begin
+            await_relock(relocked);
+            check(relocked, $sformatf("no relock within %0d cycles of the return (vctrl %.3f V at the return, %.3f V at the end)",
+                                      RECOVER_CYCLES, vctrl_back, core.vctrl));
+            if (!relocked) begin
+                pulse_por();
+                expect_start(1'b1, release_at, COLD_LIMIT_NS, lock_ns);
+                result = "no relock by itself";
+            end else if (ready_falls == 0) begin
+                result = $sformatf("vctrl %.3f V at the return, clk_ready held", vctrl_back);
+            end else begin
+                result = $sformatf("vctrl %.3f V at the return, clk_ready fell %.1f ns and rose %.1f ns after it, by itself",
+                                   vctrl_back, ready_fall_at - back_at, ready_rise_at - back_at);
+            end
+            end_case(result);
+            return;
+        end
+
         repeat (WATCH_CYCLES) @(posedge refclk);
         dead = deaths != deaths_before;
         relocked = !dead && clk_ready === 1'b1 && in_lock();

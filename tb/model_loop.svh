@@ -3,8 +3,10 @@
     real period = 10.0;
     real tcq = 0.0;
 
-    logic refclk = 1'b0;
+    logic refclk;
+    logic ref_running = 1'b0;
     bit   reference_on = 1'b1;
+    bit   reference_cut = 1'b0;
     logic por_n = 1'b0;
     logic sleep = 1'b0;
     logic wide_model;
@@ -36,7 +38,11 @@
 
     // Reference
 
-    // A stopped reference skips its rising edges and comes back on the same grid
+    // A stopped reference skips its rising edges and comes back on the same
+    // grid. A cut holds it low from any point of its period, so it may leave
+    // or restart in a short high phase.
+    assign refclk = ref_running && !reference_cut;
+
     function automatic real next_edge();
         return EDGE + period * $ceil(($realtime - EDGE) / period);
     endfunction
@@ -50,9 +56,9 @@
                 wait (reference_on);
                 #(next_edge() - $realtime);
             end
-            refclk = 1'b1;
+            ref_running = 1'b1;
             #(period / 2.0);
-            refclk = 1'b0;
+            ref_running = 1'b0;
             #(period / 2.0);
         end
     end

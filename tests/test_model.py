@@ -246,3 +246,52 @@ def test_record_worst_mean_and_best(design, tmp_path):
     assert figures["relock_mean_ns"] == pytest.approx(sum(relocks) / 8, abs=1e-3)
     assert max(relocks) - min(relocks) > 5.0
     assert figures["early_rises"] == 0
+
+
+# Recovery sweeps
+
+def sweep(design, tmp_path, *plusargs):
+    result = simulate(design, PARAMS, tmp_path, "+cycles=0", "+curve=0", *plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = run_model.parse_figures(result.stdout, ["recovery_early_rises", "early_rises"])
+    return figures
+
+
+def rows(path):
+    with open(path) as table:
+        return list(csv.DictReader(table))
+
+
+def test_gap_sweep_figures_are_those_of_its_rows(design, tmp_path):
+    figures = sweep(design, tmp_path, "+wakes=0")
+    table = rows(tmp_path / "model_gap_record.csv")
+    assert figures["gap_cases"] == len(table) == 15 * 8
+    assert sorted({int(row["missing"]) for row in table}) == [1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 50, 100,
+                                                              200, 500, 1000]
+    times = [float(row["relock_ns"]) for row in table]
+    assert figures["gap_relock_worst_ns"] == pytest.approx(max(times), abs=1e-3)
+    # the first gaps relock quickly and the worst lies later, so the worst is not the first row
+    assert times[0] < max(times)
+    assert figures["gap_unrecovered"] == sum(1 for row in table if row["relocked"] == "0")
+    assert figures["recovery_early_rises"] == sum(int(row["early"]) for row in table)
+    assert not (tmp_path / "model_wake_record.csv").exists()
+
+
+def test_wake_sweep_holds_0p3_v_to_vdd(design, tmp_path):
+    figures = sweep(design, tmp_path, "+gaps=0")
+    table = rows(tmp_path / "model_wake_record.csv")
+    held = [float(row["vctrl_held_v"]) for row in table]
+    assert figures["wake_cases"] == len(table) == 31
+    assert held[0] == pytest.approx(0.3) and held[-1] == pytest.approx(1.8)
+    assert all(b - a == pytest.approx(0.05) for a, b in zip(held, held[1:]))
+    times = [float(row["relock_ns"]) for row in table]
+    assert figures["wake_relock_worst_ns"] == pytest.approx(max(times), abs=1e-3)
+    # a held wake near the lock point relocks within the 300 ns of the 20 us sleeps
+    near = [float(row["relock_ns"]) for row in table if abs(float(row["vctrl_held_v"]) - 0.85) < 1e-6]
+    assert 100 < near[0] < 300
+
+
+def test_case_needs_what_to_replay(design, tmp_path):
+    result = simulate(design, PARAMS, tmp_path, "+case=long-gap4")
+    assert result.returncode != 0
+    assert "needs +missing=N" in result.stdout + result.stderr

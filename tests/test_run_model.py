@@ -87,3 +87,19 @@ def test_parameters_of_another_corner_fail(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.98")
     assert run_model.main(["--params", PARAMS]) != 0
     assert "the corner is at 1.98 V" in capsys.readouterr().err
+
+
+def test_case_replay_prints_its_figures(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    params = os.path.join(os.path.dirname(__file__), "cases", "model_params_tt.txt")
+    assert run_model.main(["--params", params, "--case", "long-gap4"]) == 0
+    figures = run_model.parse_figures(capsys.readouterr().out, run_model.CASE_FIGURES)
+    # the hand-written tables have no pre-stage floor, so four missing edges leave a dead line
+    assert figures["case_relocked"] == 0
+    assert figures["case_relock_ns"] == 5000
+
+
+def test_unknown_case_fails():
+    with pytest.raises(SystemExit):
+        run_model.main(["--case", "long-nothing"])
