@@ -10,7 +10,7 @@ BUILD := build
 
 BLOCKS := refin dcell vcdl dff pfd lockwin cp lf combiner
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
-LONG_RUNS := long-crossing long-gap4 long-gap50 long-refstop long-harmonic
+LONG_RUNS := long-crossing long-gap4 long-gap50-relock long-gap50 long-refstop long-harmonic long-wake-low
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/spice/%.spice,$(SCHEMATICS))
 
 .PHONY: all setup netlists rtl layout layout-png loop test clean crossings long $(LONG_RUNS) model-params datasheet-plots
@@ -112,10 +112,17 @@ long-crossing: all
 	@mkdir -p $(BUILD)/long
 	$(SWEEP) loop --corner fast_low_supply -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
 
+# The gap and wake runs print relocked, relock_ns (from the reference's return or the wake
+# to clk_ready) and early_rises. Only long-gap50 pulses por_n.
 long-gap4: all
 	@mkdir -p $(BUILD)/long
-	$(SWEEP) gap --corner slow -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+	$(SWEEP) gap --corner slow --at tend=3500n -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
 
+long-gap50-relock: all
+	@mkdir -p $(BUILD)/long
+	$(SWEEP) gap --corner slow --at gap=50 --at tend=4000n -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+
+# the reset's run: fifty edges removed, then a por_n pulse 200 ns after the return
 long-gap50: all
 	@mkdir -p $(BUILD)/long
 	$(SWEEP) gap --corner slow --at gap=50 --at repor=1 --at tend=2600n -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
@@ -126,7 +133,27 @@ long-refstop: all
 
 long-harmonic: all
 	@mkdir -p $(BUILD)/long
-	$(SWEEP) loop --corner fast --at vdrop=0.3 --at tend=22300n -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+	$(SWEEP) wake --corner fast --at vdrop=0.3 --at tend=24500n -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+
+# vctrl held at 0.3 V through the sleep after a completed preset, released at the wake
+long-wake-low: all
+	@mkdir -p $(BUILD)/long
+	$(SWEEP) wake --corner slow --at vheld=0.3 --at tend=27500n -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+
+# The long runs beside their replays in the model, on the model bench's parameters at
+# each run's corner; a run without its log is written as not run and fails the target
+MODEL_LONG := $(BUILD)/model-long
+MODEL_INPUTS := $(NETLISTS) $(BUILD)/layout/vcdl.gds $(wildcard model/*.sp) model/extract.py
+
+$(MODEL_LONG)/%/params.txt: $(MODEL_INPUTS)
+	signoff sim signoff/lipclk.toml model --corner $* --out $(MODEL_LONG)/run_$*
+	@mkdir -p $(dir $@)
+	cp $(MODEL_LONG)/run_$*/spec/model/$*/params.txt $@
+
+.PHONY: model-long
+model-long: $(MODEL_LONG)/slow/params.txt $(MODEL_LONG)/fast/params.txt
+	python3 model/long_table.py --logs $(BUILD)/long --params $(MODEL_LONG) --out $(MODEL_LONG)/cases \
+	  | tee $(MODEL_LONG)/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -12,6 +12,10 @@
 * vdrop lowers the held vctrl by that much during the sleep, as a leak would (harmonic wake)
 .param vdrop=0 idrop={vdrop * 2.6p / 10u}
 
+* vheld at 0 V or above holds vctrl there through 1 kohm from thold until the wake (low wake)
+.param vheld=-1 thold=3u
+.param holding={vheld >= 0 ? 1 : 0} heldlevel={max(vheld, 0)}
+
 * supplies: the clock buffer has its own source for its power figure
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -69,6 +73,8 @@ cload clk_buf 0 100f
 .ic v(xcore.vctrl)=0
 
 isleep xcore.vctrl 0 pwl(0 0 3u 0 3.01u {idrop} 13u {idrop} 13.01u 0)
+vholdwin holdwin 0 pwl(0 0 {thold} 0 {thold + 1n} {holding} {twake} {holding} {twake + 100p} 0)
+bhold xcore.vctrl 0 i = v(holdwin) * (v(xcore.vctrl) - {heldlevel}) * 1m
 
 .save v(ref) v(ref_stop) v(por_n) v(sleep) v(clk_ready) v(clk_buf) v(xcore.d0b) v(xcore.d8b)
 + v(xcore.line_in) v(xcore.vctrl) i(vdda) i(vddc)
