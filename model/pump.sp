@@ -106,7 +106,7 @@ wrdata preset.dat v(vctrl) i(vhold)
 alter vpre dc = 0
 * 10 ohm in series keeps the held current from ringing from one time step to the next
 alter rhold 10
-option gmin=1e-15 abstol=1e-15 itl1=1000 gminsteps=40 srcsteps=40
+option gmin=1e-15 abstol=1e-15 itl1=1000 gminsteps=100 srcsteps=100
 setplot const
 let k = 0
 let vk = 0

@@ -22,14 +22,16 @@ The first line says that model/extract.py generated the file and at which corner
 | window_lead_ps, window_lag_ps | lead and lag of d8b against d0b at which lockwin raises wide |
 | step_sleep_mv | vctrl step when run and pump_en fall |
 | step_wake_mv | vctrl step when run and pump_en rise, settled over the second period after the restart |
-| vctrl_floor_v | lowest level of the line table |
+| vctrl_floor_v | lowest level of the line table, where t8 still swings fully |
+| t0_floor_v | lowest vctrl at which d0b still moves, 0 when the pre-stage's own floor keeps it moving at every level |
+| up_floor_ua, up_floor_delay_ns | up current that opens only after up has stayed set, and how long after; both 0 when the held-up run finds none |
 | vctrl_lock_v, kd_ns_per_v, icp_lock_ua | lock point, line gain and mean pump current there (extra) |
 | charge_fc, c_vctrl_sleep_pf, step_wake_5ns_mv | offset charge per cycle, capacitance in sleep, and the wake step 5 ns after the restart as the loop bench reads it (extra) |
 
 | Table | Meaning | Range |
 |---|---|---|
 | line_delay_ns | d0b rising to d8b rising, the delay that the detector compares | floor to VDD, 10 points or more |
-| t0_delay_ns | reference rising at its 50 ohm source to d0b rising | floor to VDD |
+| t0_delay_ns | reference rising at its 50 ohm source to d0b rising | t0_floor_v to VDD |
 | up_ua, dn_ua | pump current into and out of vctrl with one switch closed | 0 to VDD in VDD/36 steps |
 | preset_ua | preset switch current into vctrl, pump disabled | 0 to VDD in VDD/36 steps |
 | leak_pa | net current onto vctrl in sleep, positive upward | floor to VDD, 10 points |
@@ -40,13 +42,17 @@ d0b and d8b are the line's detector copies of t0b and t8b. They carry the same b
 
 | Deck | Circuit | Gives |
 |---|---|---|
-| line.sp | refin and vcdl with the input gates and wire loads of lipclk_core, vctrl stepped by a source | line_delay_ns, t0_delay_ns, vctrl_floor_v |
-| pump.sp | cp and lf, the line's 20 gates on vctrl, switches and enable from static levels and buf_2 | up_ua, dn_ua, preset_ua (DC sweeps), leak_pa (a 200 ns run a point) |
+| line.sp | refin and vcdl with the input gates and wire loads of lipclk_core, vctrl stepped by a source | line_delay_ns, t0_delay_ns, vctrl_floor_v, t0_floor_v |
+| pump.sp | cp and lf, the line's 20 gates on vctrl, switches and enable from static levels and buf_2 | up_ua, dn_ua, preset_ua (DC sweeps), up_floor_ua and up_floor_delay_ns (a 500 ns run), leak_pa (a 200 ns run a point) |
 | detector.sp | pfd, cp and lf at the lock point, equal edges through copies of the line's detector buffers, lipclk_core's wire on up, upb, dn, dnb | reset_pulse_ps, offset_ps |
 | window.sp | lockwin driven as by the line at lock, wide loaded by buf_2 | window_lead_ps, window_lag_ps |
 | step.sp | refin, vcdl, cp and lf with vctrl on the filter, run and pump_en through buf_2 | c_vctrl_pf, step_sleep_mv, step_wake_mv |
 
-The line deck steps vctrl through a staircase with the reference running. A level starts 2 ns before a reference edge and its delay is read on the second edge inside it, see notes/model-line-settling.md. A first run takes VDD, 1.2, 1.0 and 0.9 V. A hyperbola through the lowest three places the next run's levels at 9.4, 10.1 and 10.9 ns of delay, and four more follow 25 mV apart under them. The table ends above the first level at which the line loses an edge, and that lowest level is vctrl_floor_v. A corner whose table still has fewer than 10 points gets one more run with levels halfway across its widest steps. The lock point is where the table crosses 10 ns, linear between its neighbours, and the detector and step decks run there.
+The line deck steps vctrl through a staircase with the reference running. A level starts 2 ns before a reference edge and its delay is read on the second edge inside it, see notes/model-line-settling.md. A first run takes VDD, 1.2, 1.0 and 0.9 V. A hyperbola through the lowest three places the next run's levels at 9.4, 10.1 and 10.9 ns of delay, and four more follow 25 mV apart under them. A level fails when the line loses an edge, or when the line's own t8 does not pass under 10% and over 90% of VDD in the level's last two periods. That is the vcdl bench's test for its floor, so the table ends where the vcdl bench's floor lies, and its lowest point gives the longest working delay. A corner whose table still has fewer than 10 points gets one more run with levels halfway across its widest steps, and one more level halfway between the lowest passing level and the failed one under it places the floor to about 12 mV, close to the vcdl bench's 11 mV bracket. Deep levels last four periods, or five where the delay near the floor needs them.
+
+The pre-stage has its own floor, so t0 keeps moving under the line's floor. A further line run takes levels 0.1 V apart from 50 mV under the line's floor down to 0 V and reads d0b alone. Those points extend t0_delay_ns down to t0_floor_v, which is 0 when d0b moved at every level.
+
+The pump deck holds vctrl at 0.3 V and sets up at 5 ns for 500 ns. A floor in the up path that opens only after up has stayed set shows as a rise of the held current after the switch has settled. A rise of less than 0.02 uA counts as no floor, and the model then takes the up table at low vctrl as it stands. A rise is up_floor_ua, and the time at which it crosses half its height is up_floor_delay_ns. If the DC sweep already holds the floor open, the floor is taken out of up_ua so that the model adds it once. A held current that still moves over the last 60 ns, or a run that writes no waveform, stops the script. The lock point is where the table crosses 10 ns, linear between its neighbours, and the detector and step decks run there.
 
 The window deck bisects the lead and the lag together, six runs of three periods over 0 to 400 ps, inside one ngspice session. It prints each run's leads and wide, and the script replays the bisection from those lines, so a garbled or short log fails. offset_ps is the detector deck's net charge per cycle over the mean of the pump deck's DC up and down currents at the lock point.
 

@@ -7,10 +7,10 @@ model/lipclk_model.sv stands in for lipclk_core (refin, vcdl, pfd, lockwin, cp a
 | Block | In the model |
 |---|---|
 | refin | line_in is run and not ref. A change of run while ref is high makes no edge, so after a wake the first t0b rise comes from the reference rising edge after the one that raised run. |
-| vcdl | t0b follows line_in inverted after t0_delay, with vctrl taken at the line_in edge. Eight inverting stages follow, each taking line_delay/8 at the vctrl of the moment its input moves, so an edge in flight speeds up or slows down with vctrl as it does in the circuit. t5b, t6b and t8b are the outputs of stages 5, 6 and 8. Below vctrl_floor_v no edge passes at all, and edges in flight stop where they are. A stopped line sits with t0b, t6b and t8b high and t5b low. |
+| vcdl | t0b follows line_in inverted after t0_delay, with vctrl taken at the line_in edge, down to t0_floor_v (the pre-stage's own floor keeps it moving there). Eight inverting stages follow, each taking line_delay/8 at the vctrl of the moment its input moves, so an edge in flight speeds up or slows down with vctrl as it does in the circuit. t5b, t6b and t8b are the outputs of stages 5, 6 and 8. Below vctrl_floor_v the stages pass no edge, and edges in flight stop where they are. When vctrl climbs back over the floor, every stage settles at once to the inverse of its input, as static CMOS would. A stopped line sits with t0b, t6b and t8b high and t5b low. |
 | pfd | The arming flop takes pfd_en at every t0b rise. At the arming edge the up flop is still in reset, so the first pulse is a dn. up sets on t0b and dn on t8b, and both clear reset_pulse_ps after the later one. pfd_en low clears all three at once. With the reference stopped while awake, dn stays set. |
 | lockwin | late is t8b still low window_lag_ps after a t0b rise, early is t0b still low window_lead_ps after a t8b rise, and bad5 and bad6 are t5b high or t6b low at a t0b rise (a harmonic lock). wide is high unless a t0b rise has been seen since pfd_en rose and all four flags are clear. The flags are reset while pfd_en is low, so wide is high then, as in lockwin.sch. |
-| cp, lf | With pump_en high, dV/dt = (up Iup(V) - dn Idn(V)) / C. With pump_en low it is leak(V) / C. Ipreset(V) / C is added while preset is asserted. |
+| cp, lf | With pump_en high, dV/dt = (up Iup(V) - dn Idn(V)) / C. up_floor_ua is added once up has stayed set for up_floor_delay_ns. With pump_en low it is leak(V) / C. Ipreset(V) / C is added while preset is asserted. |
 
 Two effects are lumped into steps. The line's gate charge moves vctrl by step_sleep_mv when pump_en (and run) fall and by step_wake_mv when they rise. At every comparison the charge offset_ps × Icp - (Iup - Idn) × reset_pulse_ps is added, so that equal edges give exactly the cp bench's net charge per cycle. The second term is there because the DC mismatch over the reset pulse is already integrated.
 
@@ -18,7 +18,7 @@ The controller RTL is used as it is. Its outputs reach the model after the flow'
 
 ## Parameter file
 
-The file has one item a line, and a line starting with # is a comment. `s NAME VALUE` is a scalar and `t NAME VCTRL_V VALUE` is one point of a table. Points of a table come in increasing vctrl, and every table needs at least eight points from vctrl_floor_v (within 1 mV) to VDD. Between points the model interpolates linearly, and outside a table it holds the end value. A missing key, a garbled line, a short or unsorted table or an unreadable file stops the run with $fatal. Keys that the model does not know are ignored.
+The file has one item a line, and a line starting with # is a comment. `s NAME VALUE` is a scalar and `t NAME VCTRL_V VALUE` is one point of a table. Points of a table come in increasing vctrl, and every table needs at least eight points from vctrl_floor_v (within 1 mV) to VDD, t0_delay_ns from t0_floor_v. Between points the model interpolates linearly, and outside a table it holds the end value. A missing key, a garbled line, a short or unsorted table or an unreadable file stops the run with $fatal. Keys that the model does not know are ignored.
 
 | Key | Kind | Unit | Meaning |
 |---|---|---|---|
@@ -32,6 +32,9 @@ The file has one item a line, and a line starting with # is a comment. `s NAME V
 | step_sleep_mv | s | mV | vctrl step as run and pump_en fall |
 | step_wake_mv | s | mV | vctrl step as run and pump_en rise |
 | vctrl_floor_v | s | V | lowest vctrl at which the line still passes edges |
+| t0_floor_v | s, optional | V | lowest vctrl at which t0b still moves, vctrl_floor_v when absent |
+| up_floor_ua | s, optional | uA | up floor current, 0 when absent |
+| up_floor_delay_ns | s, optional | ns | time up must stay set before the floor opens, required with a floor |
 | line_delay_ns | t | ns | t0b rise to t8b rise |
 | t0_delay_ns | t | ns | reference rise at its 50 ohm source to t0b rise |
 | up_ua | t | uA | up current into vctrl, switch on |
@@ -60,6 +63,40 @@ tb/model_records_tb.sv runs the model with the controller and writes three table
 | model_cold_lock.csv | every comparison from por_n to the lock figures |
 | model_record.csv | every 20 us sleep: phase, times, relock, vctrl before, during and at the end of the sleep |
 | model_sleep_curve.csv | relock and drift against sleep time |
+| model_gap_record.csv | every gap: length, phase, vctrl at its start, at the return and at its lowest, relock and early rises |
+| model_wake_record.csv | every held wake: held vctrl, phase, relock and early rises |
+
+## Recovery sweeps
+
+After the sleep curve the records bench sweeps the two ways in which the loop can lose lock while awake or asleep. Every case starts from lock, and none pulses por_n.
+
+- Gaps. The reference is held low for 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 50, 100, 200, 500 and 1000 periods, from (k + 1/2)/8 of a period after a rising edge for k = 0 to 7, so each gap removes exactly that many rising edges. The time runs from the reference's return to the rise of clk_ready that begins the relock, and it is 0 when clk_ready never fell.
+- Wakes. For every held vctrl from 0.3 V to VDD in 50 mV steps the bench sleeps for 2 us at the next of eight phases, holds vctrl at that level from 200 ns into the sleep, when the stopped line has settled, and lets go at the wake. The time runs from the wake to the rise of clk_ready.
+
+A relock is clk_ready high and in lock (as for early_rises) for 32 cycles in a row. A case that does not relock within 500 cycles counts as unrecovered with 5000 ns, and vctrl is then held at the lock point for 30 cycles so that the next case starts from lock.
+
+| Figure | Meaning |
+|---|---|
+| gap_cases, wake_cases | cases run, 120 and one a 50 mV step |
+| gap_relock_worst_ns | worst time from the return to clk_ready over the gaps |
+| wake_relock_worst_ns | worst time from the wake to clk_ready over the held wakes |
+| gap_unrecovered, wake_unrecovered | cases with no relock within 500 cycles |
+| recovery_early_rises | clk_ready rises out of lock over both sweeps |
+
+The plusargs +gaps=0 and +wakes=0 leave a sweep out, as the tests do.
+
+## Replays of the long runs
+
+`run_model.py --case NAME` replays one long transistor run from the cold lock at the same moments as benches/loop_gap.sp and benches/loop.sp, and prints case_relocked, case_relock_ns, case_vctrl_least_v and case_early_rises. The harmonic wake's extra leak takes 0.3 V times 2.6 pF of charge out of vctrl, which the replay applies as one step in the middle of its window.
+
+| Case | Replays |
+|---|---|
+| long-gap4 | four rising edges removed at 1007.5 ns |
+| long-gap50-relock | fifty rising edges removed at 1007.5 ns |
+| long-harmonic | vctrl pulled 0.3 V down during the sleep |
+| long-wake-low | vctrl held at 0.3 V from 3 us into the sleep until the wake |
+
+`make model-long` runs the model bench at slow and fast for their parameter files and calls model/long_table.py, which puts each long run's outcome and time from build/long/NAME.log beside the replay's. Outcomes must match and times agree within 20% of the transistors'. A run without its log is written as not run, and the target then fails.
 
 model/run_model.py is the command of the model bench. It runs the extraction into $SIGNOFF_DIR/params.txt, compiles the model, the controller and the records bench with Icarus, runs them with the clock-to-Q of $SIGNOFF_VDD and prints the figures. It exits non-zero on any failure, and --params FILE uses a given parameter file instead of a new extraction:
 
