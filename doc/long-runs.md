@@ -25,3 +25,17 @@ These five runs of the whole loop are too long for CI, so each is a make target.
 `make long-refstop` stops the reference right after sleep rises. The loop relocked 133.1 ns after wake, as in CI, and the supply current with the reference stopped was 0.083 uA. The row for the sleep current with the reference running is not measured in this run, since the reference never runs in the sleep.
 
 `make long-harmonic` pulls 2.6 pA of extra leakage out of vctrl for 10 us of the sleep, so vctrl wakes 0.3 V under its lock point (0.531 V against 0.845 V). The line then passed no edge to t0 or t8 in the 798 ns after wake, although line_in toggled, so the loop could not lock to a harmonic either. clk_ready stayed low to the end of the run, and the post-processing stopped with "clk_ready did not rise in the 798 ns after wake", so that run gives no loop figures. Only por_n recovers the macro from there. The net leakage on the held vctrl is a few femtoamperes at tt and slow and 17 pA upward at fast (cp bench), so a droop this deep needs a leak far larger than the design has.
+
+## Recovery runs without por_n
+
+The pre-stage's floor keeps t0 moving at any vctrl, so the gap and wake runs now look for a relock by itself. They were not run on this commit, since each takes 15 to 25 CPU minutes, and the figures above are from the runs before the floor.
+
+| Target | Corner | What it does | Prints |
+|---|---|---|---|
+| long-gap4 | slow | four edges removed at 1007.5 ns, run to 3500 ns | relocked, relock_ns from the return, early_rises |
+| long-gap50-relock | slow | fifty edges removed, no por_n, run to 4000 ns | the same |
+| long-gap50 | slow | fifty edges removed, then the por_n pulse, as above | relocked after por_n, repor_lock_ns, early_rises |
+| long-harmonic | fast | the wake bench with vctrl pulled 0.3 V down in the sleep, run to 24500 ns | relocked, relock_ns from the wake, early_rises |
+| long-wake-low | slow | the wake bench with vctrl held at 0.3 V through 1 kohm from 3 us into the sleep until the wake, after a completed preset, run to 27500 ns | the same |
+
+`make model-long` then puts each run beside its replay in the model (doc/model.md). The model at tt predicts trouble in these runs, see notes/model-recovery-sweeps.md: an early clk_ready after a wake below the line's floor and, at some phases, a loop that runs to VDD after the line revives.
