@@ -18,3 +18,7 @@ Two things came together. With gmin and abstol lowered to 1e-15 (as the cp bench
 After the fix the slow corner reads between -1.8 fA and +0.5 fA over the table (`signoff sim signoff/lipclk.toml model --corner slow`), the same femtoampere level as the cp bench. At tt and slow the sign of such currents is set by the gmin floor, see pump-sleep-leakage.md.
 
 The cp bench reads its sleep leakage the same way, without the raised iteration limits. At slow it gives 24.0 pA at its middle point (0.735 V) and femtoamperes at its other two (`signoff sim signoff/lipclk.toml cp --corner slow`). The model's pump deck reads 0.8 fA at the same vctrl and corner, with every operating point settled, so the cp bench's 24 pA is most likely a point that started from a transient operating point. The cp bench was not changed, and its sleep_leakage_size row is met either way.
+
+## Slow corner after the floor moved
+
+With the line's floor now judged by t8's full swing, the leakage grid at slow starts at 0.8625 V instead of 0.850 V. Under `signoff sim signoff/lipclk.toml model --corner slow` the second leakage point then fell back to a transient operating point, and the extraction stopped, so no model figure is measured at slow. Raising gminsteps and srcsteps from 40 to 100 did not help under signoff (two runs), although the same deck with the same stimulus file, run by hand with `ngspice -b pump.sp` in the run folder, found every operating point. The difference between the two runs is not yet found. The check that fails the run was kept.
