@@ -21,4 +21,6 @@ The cp bench reads its sleep leakage the same way, without the raised iteration 
 
 ## Slow corner after the floor moved
 
-With the line's floor now judged by t8's full swing, the leakage grid at slow starts at 0.8625 V instead of 0.850 V. Under `signoff sim signoff/lipclk.toml model --corner slow` the second leakage point then fell back to a transient operating point, and the extraction stopped, so no model figure is measured at slow. Raising gminsteps and srcsteps from 40 to 100 did not help under signoff (two runs), although the same deck with the same stimulus file, run by hand with `ngspice -b pump.sp` in the run folder, found every operating point. The difference between the two runs is not yet found. The check that fails the run was kept.
+With the line's floor now judged by t8's full swing, the leakage grid at slow starts at 0.8625 V instead of 0.850 V. Under `signoff sim signoff/lipclk.toml model --corner slow` the second leakage point then fell back to a transient operating point, and the extraction stopped. Raising gminsteps and srcsteps from 40 to 100 did not help, although the same deck run by hand with `ngspice -b pump.sp` in the run folder found every operating point.
+
+The two runs differ in the init file. The sign-off points SPICE_USERINIT_DIR at a .spiceinit that sets ngbehavior=hsa, and a hand run reads none. With that file the hand run fails the same way, and spice3 gmin stepping is what fails. The leakage runs now turn gmin stepping off (gminsteps=0) and let source stepping (srcsteps=200, itl1=5000) find each point. Every point then converged without a transient operating point, and the ten points read between 0 and 0.5 fA at slow, as before.
