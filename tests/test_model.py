@@ -129,6 +129,64 @@ def test_known_answers(unit_design):
     assert figures["t0_edges_under_floor"] == 0
 
 
+def test_pre_stage_stops_with_the_line_without_its_own_floor(unit_design):
+    figures = unit_figures(unit_design, PARAMS)
+    assert figures["t0_edges_dead_line"] == 0
+    assert figures["up_held"] == 0
+
+
+def pre_stage_floor(line):
+    # t0 moves down to 0 V with the delay of the table's lowest point
+    if line.startswith("s vctrl_floor_v "):
+        return line + "\ns t0_floor_v 0"
+    if line == "t t0_delay_ns 0.773 1.232":
+        return "t t0_delay_ns 0 1.232\n" + line
+    return line
+
+
+def test_pre_stage_floor_keeps_up_set_on_a_dead_line(unit_design, tmp_path):
+    figures = unit_figures(unit_design, variant(tmp_path, pre_stage_floor))
+    assert figures["t0_edges_dead_line"] == 4
+    assert figures["t8_edges_dead_line"] == 0
+    assert figures["up_held"] == 1
+    # the up table holds its lowest value, 10.13 uA, under 0.7 V: 20 ns of it on 2.7 pF
+    assert figures["up_20ns_mv"] == pytest.approx(10.13 * 20 / 2.7, rel=1e-3)
+
+
+def test_up_floor_adds_after_its_delay(unit_design, tmp_path):
+    def floor(line):
+        line = pre_stage_floor(line)
+        if line.startswith("s vctrl_floor_v "):
+            return line + "\ns up_floor_ua 1.35\ns up_floor_delay_ns 2"
+        return line
+
+    figures = unit_figures(unit_design, variant(tmp_path, floor))
+    # 1.35 uA more for the last 18 of the 20 ns
+    assert figures["up_20ns_mv"] == pytest.approx((10.13 * 20 + 1.35 * 18) / 2.7, rel=1e-3)
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("s up_floor_ua 1", "without up_floor_delay_ns"),
+    ("s t0_floor_v 0.9", "out of range"),
+    ("s up_floor_ua -1\ns up_floor_delay_ns 2", "out of range"),
+    ("s t0_floor_v 0.2\ns t0_floor_v 0.1", "repeats t0_floor_v"),
+])
+def test_bad_floor_scalars_stop(design, tmp_path, extra, message):
+    params = variant(tmp_path, lambda line: line + "\n" + extra if line.startswith("s vctrl_floor_v ") else line)
+    result = simulate(design, params, tmp_path, "+cycles=0", "+curve=0", "+gaps=0", "+wakes=0")
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+def test_t0_table_must_reach_the_pre_stage_floor(design, tmp_path):
+    def floor(line):
+        return line + "\ns t0_floor_v 0" if line.startswith("s vctrl_floor_v ") else line
+
+    result = simulate(design, variant(tmp_path, floor), tmp_path, "+cycles=0", "+curve=0", "+gaps=0", "+wakes=0")
+    assert result.returncode != 0
+    assert "t0_delay_ns does not cover 0.000 V" in result.stdout + result.stderr
+
+
 def test_sleep_leakage_scale(unit_design, tmp_path):
     # 2700 pA on 2.7 pF is 1 mV a microsecond
     def leak(line):
@@ -188,3 +246,52 @@ def test_record_worst_mean_and_best(design, tmp_path):
     assert figures["relock_mean_ns"] == pytest.approx(sum(relocks) / 8, abs=1e-3)
     assert max(relocks) - min(relocks) > 5.0
     assert figures["early_rises"] == 0
+
+
+# Recovery sweeps
+
+def sweep(design, tmp_path, *plusargs):
+    result = simulate(design, PARAMS, tmp_path, "+cycles=0", "+curve=0", *plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = run_model.parse_figures(result.stdout, ["recovery_early_rises", "early_rises"])
+    return figures
+
+
+def rows(path):
+    with open(path) as table:
+        return list(csv.DictReader(table))
+
+
+def test_gap_sweep_figures_are_those_of_its_rows(design, tmp_path):
+    figures = sweep(design, tmp_path, "+wakes=0")
+    table = rows(tmp_path / "model_gap_record.csv")
+    assert figures["gap_cases"] == len(table) == 15 * 8
+    assert sorted({int(row["missing"]) for row in table}) == [1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 50, 100,
+                                                              200, 500, 1000]
+    times = [float(row["relock_ns"]) for row in table]
+    assert figures["gap_relock_worst_ns"] == pytest.approx(max(times), abs=1e-3)
+    # the first gaps relock quickly and the worst lies later, so the worst is not the first row
+    assert times[0] < max(times)
+    assert figures["gap_unrecovered"] == sum(1 for row in table if row["relocked"] == "0")
+    assert figures["recovery_early_rises"] == sum(int(row["early"]) for row in table)
+    assert not (tmp_path / "model_wake_record.csv").exists()
+
+
+def test_wake_sweep_holds_0p3_v_to_vdd(design, tmp_path):
+    figures = sweep(design, tmp_path, "+gaps=0")
+    table = rows(tmp_path / "model_wake_record.csv")
+    held = [float(row["vctrl_held_v"]) for row in table]
+    assert figures["wake_cases"] == len(table) == 31
+    assert held[0] == pytest.approx(0.3) and held[-1] == pytest.approx(1.8)
+    assert all(b - a == pytest.approx(0.05) for a, b in zip(held, held[1:]))
+    times = [float(row["relock_ns"]) for row in table]
+    assert figures["wake_relock_worst_ns"] == pytest.approx(max(times), abs=1e-3)
+    # a held wake near the lock point relocks within the 300 ns of the 20 us sleeps
+    near = [float(row["relock_ns"]) for row in table if abs(float(row["vctrl_held_v"]) - 0.85) < 1e-6]
+    assert 100 < near[0] < 300
+
+
+def test_case_needs_what_to_replay(design, tmp_path):
+    result = simulate(design, PARAMS, tmp_path, "+case=long-gap4")
+    assert result.returncode != 0
+    assert "needs +missing=N" in result.stdout + result.stderr
