@@ -1,4 +1,4 @@
-* cp: pump at the line's lock point, equal-edge offset, sleep current, enable step, preset time
+* cp: pump at the line's lock point, equal-edge offset, up floor, sleep current, enable step, preset time
 
 * the line's tap buffers drive the detector inputs
 .include $ROOT/benches/loads.sp
@@ -70,7 +70,7 @@ vlin lins 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rlin lins lin 50
 xline lin vline vddbuf t0b t1b t2b t3b t4b t5b t6b t7b t8b d0b d5b d6b d8b vddbuf 0 vcdl
 
-.save v(vdda) v(vctrl) v(preset) v(d0b) v(d8b) i(vhold) i(vcp) i(vlf) i(vdda)
+.save v(vdda) v(vctrl) v(preset) v(d0b) v(d8b) v(up) i(vhold) i(vcp) i(vlf) i(vdda)
 .tran 5p 100n
 
 .control
@@ -161,6 +161,26 @@ foreach pts $p0 $p1 $p2
   set offsets = ( $offsets "$&off" )
 end
 
+* up floor: UP held set with vctrl at 0.3 V, where the tracking current has died; the delay runs
+* from UP to half the settled floor, after the first 2 ns, which hold the switch's own charge step.
+* The reference starts late so that the floor's bias has settled since en rose.
+* A missing UP or floor leaves the delay at 1e9 ns, since a failed meas keeps the value it had.
+alter vhold dc = 0.3
+alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
+alter @vref[pulse] = [ 0 $vsup 50n 100p 100p 4.9n 10n ]
+tran 50p 200n
+let tup = 0
+let tfl = 1
+meas tran tup when v(up)=$vhalf rise=1
+meas tran ifl avg i(vhold) from=180n to=200n
+let ihalf = ifl / 2
+let tskip = tup + 2e-9
+meas tran tfl when i(vhold)=$&ihalf rise=1 from=$&tskip
+let floorua = ifl * 1e6
+let floorns = (tfl - tup) * 1e9
+set floorua = "$&floorua"
+set floorns = "$&floorns"
+
 * bias power: en high, no detector edges, at lock
 alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
 alter @vref[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
@@ -244,6 +264,8 @@ let vctrl_step_mv = $steps
 let vctrl_return_mv = $returns
 let sleep_ua = $cpsleep
 let pfd_sleep_ua = $pfdsleep
+let up_floor_ua = $floorua
+let up_floor_delay_ns = $floorns
 let k = 0
 repeat 3
   let lv = points[k]
@@ -265,5 +287,7 @@ echo "vctrl_return_mv = $&vctrl_return_mv"
 echo "sleep_ua = $&sleep_ua"
 echo "pfd_sleep_ua = $&pfd_sleep_ua"
 echo "preset_ns = $&preset_ns"
+echo "up_floor_ua = $&up_floor_ua"
+echo "up_floor_delay_ns = $&up_floor_delay_ns"
 .endc
 .end

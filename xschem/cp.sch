@@ -254,3 +254,47 @@ C {lab_pin.sym} 920 1510 0 1 {name=l154 lab=en}
 C {lab_pin.sym} 920 1570 0 1 {name=l155 lab=en}
 C {lab_pin.sym} 920 1540 0 1 {name=l156 lab=vssa}
 T {charge dummy: its channel forms as en falls and takes back what the replica gates give up, at 1.5 times the replica gate width} 940 1580 0 0 0.15 0.15 {}
+T {up floor: a fraction of a microampere while UP alone is asserted, for a stuck UP where the tracking current has died} 0 1760 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=M40 L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1760 0 0 {name=l157 lab=enb}
+C {lab_pin.sym} 320 1730 0 1 {name=l158 lab=u1}
+C {lab_pin.sym} 320 1790 0 1 {name=l159 lab=fn}
+C {lab_pin.sym} 320 1760 0 1 {name=l160 lab=vdda}
+T {sets the floor, off in sleep; long L for a fraction of a microampere} 340 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1760 0 0 {name=M41 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1760 0 0 {name=l161 lab=fn}
+C {lab_pin.sym} 620 1730 0 1 {name=l162 lab=fn}
+C {lab_pin.sym} 620 1790 0 1 {name=l163 lab=vssa}
+C {lab_pin.sym} 620 1760 0 1 {name=l164 lab=vssa}
+T {diode, long L for a low overdrive} 640 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1760 0 0 {name=M42 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1760 0 0 {name=l165 lab=fn}
+C {lab_pin.sym} 920 1730 0 1 {name=l166 lab=fs}
+C {lab_pin.sym} 920 1790 0 1 {name=l167 lab=vssa}
+C {lab_pin.sym} 920 1760 0 1 {name=l168 lab=vssa}
+T {copy of M41} 940 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1760 0 0 {name=M43 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1760 0 0 {name=l169 lab=fp}
+C {lab_pin.sym} 1220 1730 0 1 {name=l170 lab=u1}
+C {lab_pin.sym} 1220 1790 0 1 {name=l171 lab=fp}
+C {lab_pin.sym} 1220 1760 0 1 {name=l172 lab=vdda}
+T {diode on the enabled supply, sets the floor gate} 1240 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1760 0 0 {name=M44 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1760 0 0 {name=l173 lab=fp}
+C {lab_pin.sym} 1520 1730 0 1 {name=l174 lab=u1}
+C {lab_pin.sym} 1520 1790 0 1 {name=l175 lab=vctrl}
+C {lab_pin.sym} 1520 1760 0 1 {name=l176 lab=vdda}
+T {copy of M43 onto vctrl; from u1, not us, since 0.3 fF more on us added 3 ps of tail charge} 1540 1800 0 0 0.15 0.15 {}
+T {floor delay: fp is held at u1 until UP has stayed set for 5 to 16 ns, so the reset pulses at lock never open the floor} 0 1980 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1980 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1980 0 0 {name=l177 lab=up}
+C {lab_pin.sym} 320 1950 0 1 {name=l178 lab=fp}
+C {lab_pin.sym} 320 2010 0 1 {name=l179 lab=fs}
+C {lab_pin.sym} 320 1980 0 1 {name=l180 lab=vssa}
+T {lets the copy pull fp down only while UP is set; NMOS, since fp settles near 0.4 V at slow} 340 2020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1980 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1980 0 0 {name=l181 lab=up}
+C {lab_pin.sym} 620 1950 0 1 {name=l182 lab=u1}
+C {lab_pin.sym} 620 2010 0 1 {name=l183 lab=fp}
+C {lab_pin.sym} 620 1980 0 1 {name=l184 lab=vdda}
+T {returns fp to u1 as UP clears; minimum} 640 2020 0 0 0.15 0.15 {}
