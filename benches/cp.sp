@@ -164,20 +164,25 @@ end
 * up floor: UP held set with vctrl at 0.3 V, where the tracking current has died; the delay runs
 * from UP to half the settled floor, after the first 2 ns, which hold the switch's own charge step.
 * The reference starts late so that the floor's bias has settled since en rose.
-* A missing UP or floor leaves the delay at 1e9 ns, since a failed meas keeps the value it had.
+* A failed meas keeps the value it had, so a missing UP or floor leaves the delay at 1e9 ns.
 alter vhold dc = 0.3
 alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
 alter @vref[pulse] = [ 0 $vsup 50n 100p 100p 4.9n 10n ]
 tran 50p 200n
-let tup = 0
-let tfl = 1
+let tup = -1
+let tfl = -1
 meas tran tup when v(up)=$vhalf rise=1
 meas tran ifl avg i(vhold) from=180n to=200n
 let ihalf = ifl / 2
 let tskip = tup + 2e-9
 meas tran tfl when i(vhold)=$&ihalf rise=1 from=$&tskip
 let floorua = ifl * 1e6
-let floorns = (tfl - tup) * 1e9
+let floorns = 1e9
+if tup > 0
+  if tfl > tskip
+    let floorns = (tfl - tup) * 1e9
+  end
+end
 set floorua = "$&floorua"
 set floorns = "$&floorns"
 

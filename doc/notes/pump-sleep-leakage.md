@@ -72,3 +72,9 @@ With the operating points, tt read -0.0004 pA at VDD - 0.65 V (1.15 V), where th
 | W 2.5, L 0.18 | 0.179, 0.530 pA | 157, 630 pA | 40.9 ns |
 
 sleep_leakage_upward is met at tt and fast and not measured at slow. With the always-off leaker above, these are three attempts at the row; it stays in signoff/pending for the slow corner.
+
+## A transient from the active state at slow
+
+With the up floor in the pump (doc/notes/pump-up-floor.md), the leak bench reads 0.0397 pA least and 0.124 pA most at tt and 43.1 and 110 pA at fast (`signoff sim signoff/lipclk.toml leak --corner C`), against 0.039 and 42.8 pA before. The floor's own device on vctrl (M44) is a PMOS, and its drain junction leaks upward.
+
+As a fourth attempt at slow we read the leak the way a sleep actually starts. A hand copy of the leak deck (build/explore/leak/tran_slow.sp) started with en high, so the pump is biased and no node floats, dropped en at 10 ns and averaged the hold current from 10 to 20 us, with gmin 1e-19 S and the transient fallback off. The operating point with en high failed as well (gmin and source stepping), so the run gave no figure. The row stays in signoff/pending for the slow corner.
