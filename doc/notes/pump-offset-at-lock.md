@@ -69,3 +69,15 @@ The flops of pfd now clock on buffered copies of ref and fb (two inverters each,
 | 0.42/0.7 | +5.2 ps | -2.8 ps | -0.6 ps |
 
 Each figure is the worst of the three points of the cp bench, the lock point and 10 mV either side, with the extracted line setting the lock point and the schematics of cp, lf and pfd.
+
+## Larger tap buffers
+
+With the tap buffers' input stages at 2.52/0.25 and 1.26/0.25 um the line locks higher, and the cp bench (`signoff sim signoff/lipclk.toml cp --corner C`, before the up floor) gave these figures:
+
+| Corner | vctrl at lock | Icp | offset, worst of three points | at the lock point |
+|---|---|---|---|---|
+| tt | 0.902 V | 33.4 uA | +17.4 ps | +13.1 ps |
+| slow | 0.981 V | 20.1 uA | -2.1 ps | -1.9 ps |
+| fast | 0.878 V | 36.2 uA | +1.7 ps | +1.0 ps |
+
+pump_offset is missed at tt, and Icp is above the budget's 30 uA at tt and fast. The detector's skew was not re-centred, because the line's lock point is still moving with the work on its pull-up. With the up floor the tt figure is +18.3 ps (doc/notes/pump-up-floor.md).
