@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -8,7 +7,6 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 DECK = os.path.join(ROOT, "benches", "cp.sp")
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def floor_block():
