@@ -323,6 +323,59 @@ meas tran w5 find v(wide) at=56n
 let e = $errs + ((w5 gt half) ne 1)
 set errs = "$&e"
 
+* dead line: t8b held low, held high, then held high and revived at lock; wide read as before
+set dead = "0"
+alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.4000n 10n ]
+alter @vm5[pulse] = [ 0 $vsup 2.7500n 100p 100p 5.4000n 10n ]
+alter @vm6[pulse] = [ 0 $vsup 9.5000n 100p 100p 4.4000n 10n ]
+alter @vfb[pwl] = [ 0 0 20n 0 ]
+tran 20p 60n
+let half = $vsup / 2
+meas tran w2 find v(wide) at=26n
+let e = $dead + ((w2 gt half) ne 1)
+set dead = "$&e"
+meas tran w3 find v(wide) at=36n
+let e = $dead + ((w3 gt half) ne 1)
+set dead = "$&e"
+meas tran w4 find v(wide) at=46n
+let e = $dead + ((w4 gt half) ne 1)
+set dead = "$&e"
+meas tran w5 find v(wide) at=56n
+let e = $dead + ((w5 gt half) ne 1)
+set dead = "$&e"
+
+alter @vfb[pwl] = [ 0 $vsup 20n $vsup ]
+tran 20p 60n
+let half = $vsup / 2
+meas tran w2 find v(wide) at=26n
+let e = $dead + ((w2 gt half) ne 1)
+set dead = "$&e"
+meas tran w3 find v(wide) at=36n
+let e = $dead + ((w3 gt half) ne 1)
+set dead = "$&e"
+meas tran w4 find v(wide) at=46n
+let e = $dead + ((w4 gt half) ne 1)
+set dead = "$&e"
+meas tran w5 find v(wide) at=56n
+let e = $dead + ((w5 gt half) ne 1)
+set dead = "$&e"
+
+alter @vfb[pwl] = [ 0 $vsup 36.5000n $vsup 36.6000n 0 42.0000n 0 42.1000n $vsup 46.5000n $vsup 46.6000n 0 52.0000n 0 52.1000n $vsup 56.5000n $vsup 56.6000n 0 70n 0 ]
+tran 20p 60n
+let half = $vsup / 2
+meas tran w2 find v(wide) at=26n
+let e = $dead + ((w2 gt half) ne 1)
+set dead = "$&e"
+meas tran w3 find v(wide) at=36n
+let e = $dead + ((w3 gt half) ne 1)
+set dead = "$&e"
+meas tran w4 find v(wide) at=46n
+let e = $dead + ((w4 gt half) ne 0)
+set dead = "$&e"
+meas tran w5 find v(wide) at=56n
+let e = $dead + ((w5 gt half) ne 0)
+set dead = "$&e"
+
 * window: bisection on a steady lead, fb early, then fb late, 50 % duty and lock taps
 alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9000n 10n ]
 alter @vm5[pulse] = [ 0 $vsup 3.2500n 100p 100p 4.9000n 10n ]
@@ -386,7 +439,9 @@ let window_ps = window_lead_ps
 if window_lag_ps lt window_ps
   let window_ps = window_lag_ps
 end
+let dead_line_errors = $dead
 echo "errors = $&errors"
+echo "dead_line_errors = $&dead_line_errors"
 echo "window_lead_ps = $&window_lead_ps"
 echo "window_lag_ps = $&window_lag_ps"
 echo "window_ps = $&window_ps"

@@ -487,9 +487,11 @@ module lipclk_model (
 
     // Lock window
 
-    // lockwin's flops are held in reset while pfd_en is low, and unseen keeps
-    // wide high until the first t0b edge after it rises
-    logic seen = 1'b0;
+    // lockwin's flops are held in reset while pfd_en is low. dead is high from
+    // then until a comparison that a falling t8b edge preceded since the one
+    // before, so a line that passes no edge never reads quiet.
+    logic answered = 1'b0;
+    logic dead = 1'b1;
     logic late = 1'b0;
     logic early = 1'b0;
     logic bad5 = 1'b0;
@@ -497,15 +499,19 @@ module lipclk_model (
     logic t0b_window = 1'b1;
     logic t8b_window = 1'b1;
 
-    assign wide = !seen || late || early || bad5 || bad6;
+    assign wide = dead || late || early || bad5 || bad6;
 
     always @(t0b) if (params_ready) t0b_window <= #(window_lag_ps * 1e-3) t0b;
     always @(t8b) if (params_ready) t8b_window <= #(window_lead_ps * 1e-3) t8b;
 
+    always @(negedge t8b)
+        if (pfd_en === 1'b1) answered = 1'b1;
+
     // Harmonic check: t5b low and t6b high at the t0b edge in a 1T lock
     always @(posedge t0b)
         if (pfd_en === 1'b1) begin
-            seen = 1'b1;
+            dead = !answered;
+            answered = 1'b0;
             bad5 = t5b;
             bad6 = !t6b;
         end
@@ -518,7 +524,8 @@ module lipclk_model (
 
     always @(pfd_en)
         if (pfd_en !== 1'b1) begin
-            seen = 1'b0;
+            answered = 1'b0;
+            dead = 1'b1;
             late = 1'b0;
             early = 1'b0;
             bad5 = 1'b0;

@@ -149,6 +149,9 @@ def test_pre_stage_floor_keeps_up_set_on_a_dead_line(unit_design, tmp_path):
     assert figures["t0_edges_dead_line"] == 4
     assert figures["t8_edges_dead_line"] == 0
     assert figures["up_held"] == 1
+    # t8b held high by the stopped line still reads wide
+    assert figures["t8b_dead_line"] == 1
+    assert figures["wide_dead_line"] == 1
     # the up table holds its lowest value, 10.13 uA, under 0.7 V: 20 ns of it on 2.7 pF
     assert figures["up_20ns_mv"] == pytest.approx(10.13 * 20 / 2.7, rel=1e-3)
 

@@ -220,7 +220,7 @@ C {lab_pin.sym} 2720 910 0 1 {name=l138 lab=vdda}
 C {lab_pin.sym} 2720 850 0 1 {name=l139 lab=vdda}
 C {lab_pin.sym} 2720 880 0 1 {name=l140 lab=vdda}
 T {dummy, m5 sees the load of m6} 2740 920 0 0 0.15 0.15 {}
-T {wide = OR of the four flags and unseen} 0 1100 0 0 0.25 0.25 {}
+T {wide = OR of the four flags and dead} 0 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=M29 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1100 0 0 {name=l141 lab=late}
 C {lab_pin.sym} 320 1130 0 1 {name=l142 lab=o1_s}
@@ -294,23 +294,127 @@ C {lab_pin.sym} 620 1350 0 1 {name=l187 lab=vssa}
 C {lab_pin.sym} 620 1320 0 1 {name=l188 lab=vssa}
 T {drives the controller wire} 640 1360 0 0 0.15 0.15 {}
 T {Every PMOS at L 0.18 um, which leaks 1.4 nA/um off at fast against 57 nA/um at 0.15 um} 0 -200 0 0 0.25 0.25 {}
-T {unseen holds wide high from en rising until the first comparison, so a dead line never reads quiet} 0 1440 0 0 0.25 0.25 {}
-C {dff.sym} 300 1520 0 0 {name=x5}
-C {lab_pin.sym} 220 1500 0 0 {name=l189 lab=vdda}
-C {lab_pin.sym} 220 1520 0 0 {name=l190 lab=refi}
-C {lab_pin.sym} 220 1540 0 0 {name=l191 lab=en}
-C {lab_pin.sym} 380 1500 0 1 {name=l192 lab=seen}
-C {lab_pin.sym} 380 1520 0 1 {name=l193 lab=unseen}
-C {lab_pin.sym} 280 1460 0 1 {name=l194 lab=vdda}
-C {lab_pin.sym} 320 1580 0 1 {name=l195 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 1500 0 0 {name=M41 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1500 0 0 {name=l196 lab=unseen}
-C {lab_pin.sym} 1520 1530 0 1 {name=l197 lab=o1_u}
-C {lab_pin.sym} 1520 1470 0 1 {name=l198 lab=vdda}
-C {lab_pin.sym} 1520 1500 0 1 {name=l199 lab=vdda}
+C {lab_pin.sym} 1480 1500 0 0 {name=l296 lab=dead}
+C {lab_pin.sym} 1520 1530 0 1 {name=l297 lab=o1_u}
+C {lab_pin.sym} 1520 1470 0 1 {name=l298 lab=vdda}
+C {lab_pin.sym} 1520 1500 0 1 {name=l299 lab=vdda}
 T {third input of the o1 NOR, minimum logic} 1540 1540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 1500 0 0 {name=l200 lab=unseen}
-C {lab_pin.sym} 1820 1470 0 1 {name=l201 lab=o1}
-C {lab_pin.sym} 1820 1530 0 1 {name=l202 lab=vssa}
-C {lab_pin.sym} 1820 1500 0 1 {name=l203 lab=vssa}
+C {lab_pin.sym} 1780 1500 0 0 {name=l300 lab=dead}
+C {lab_pin.sym} 1820 1470 0 1 {name=l301 lab=o1}
+C {lab_pin.sym} 1820 1530 0 1 {name=l302 lab=vssa}
+C {lab_pin.sym} 1820 1500 0 1 {name=l303 lab=vssa}
+T {dead: high at a comparison with no falling t8b edge since the previous one, and from en rising until the first. The falling edge sits half a period from the t0b edge at lock, so the two never race.} 0 1440 0 0 0.25 0.25 {}
+C {dff.sym} 300 1520 0 0 {name=x5}
+C {lab_pin.sym} 220 1500 0 0 {name=l190 lab=ackb}
+C {lab_pin.sym} 220 1520 0 0 {name=l191 lab=refi}
+C {lab_pin.sym} 220 1540 0 0 {name=l192 lab=en}
+C {lab_pin.sym} 380 1500 0 1 {name=l193 lab=req}
+C {lab_pin.sym} 380 1520 0 1 {name=l194 lab=reqb}
+C {lab_pin.sym} 280 1460 0 1 {name=l195 lab=vdda}
+C {lab_pin.sym} 320 1580 0 1 {name=l196 lab=vssa}
+T {request, renewed at each t0b edge} 240 1600 0 0 0.15 0.15 {}
+C {dff.sym} 600 1520 0 0 {name=x6}
+C {lab_pin.sym} 520 1500 0 0 {name=l197 lab=reqb}
+C {lab_pin.sym} 520 1520 0 0 {name=l198 lab=fbx}
+C {lab_pin.sym} 520 1540 0 0 {name=l199 lab=en}
+C {lab_pin.sym} 680 1500 0 1 {name=l200 lab=ackb}
+C {lab_pin.sym} 680 1520 0 1 {name=l201 lab=ack}
+C {lab_pin.sym} 580 1460 0 1 {name=l202 lab=vdda}
+C {lab_pin.sym} 620 1580 0 1 {name=l203 lab=vssa}
+T {answer, copied at each falling t8b edge} 540 1600 0 0 0.15 0.15 {}
+C {dff.sym} 900 1520 0 0 {name=x7}
+C {lab_pin.sym} 820 1500 0 0 {name=l204 lab=answered}
+C {lab_pin.sym} 820 1520 0 0 {name=l205 lab=refi}
+C {lab_pin.sym} 820 1540 0 0 {name=l206 lab=en}
+C {lab_pin.sym} 980 1500 0 1 {name=l207 lab=alive}
+C {lab_pin.sym} 980 1520 0 1 {name=l208 lab=dead}
+C {lab_pin.sym} 880 1460 0 1 {name=l209 lab=vdda}
+C {lab_pin.sym} 920 1580 0 1 {name=l210 lab=vssa}
+T {sampled at the comparison} 840 1600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1740 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1740 0 0 {name=l211 lab=req}
+C {lab_pin.sym} 1220 1710 0 1 {name=l212 lab=answered}
+C {lab_pin.sym} 1220 1770 0 1 {name=l213 lab=aoi_n1}
+C {lab_pin.sym} 1220 1740 0 1 {name=l214 lab=vssa}
+T {minimum logic, half a period to settle} 1240 1780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1740 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1740 0 0 {name=l215 lab=ackb}
+C {lab_pin.sym} 1520 1710 0 1 {name=l216 lab=aoi_n1}
+C {lab_pin.sym} 1520 1770 0 1 {name=l217 lab=vssa}
+C {lab_pin.sym} 1520 1740 0 1 {name=l218 lab=vssa}
+T {minimum logic, half a period to settle} 1540 1780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1740 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1740 0 0 {name=l219 lab=reqb}
+C {lab_pin.sym} 1820 1710 0 1 {name=l220 lab=answered}
+C {lab_pin.sym} 1820 1770 0 1 {name=l221 lab=aoi_n2}
+C {lab_pin.sym} 1820 1740 0 1 {name=l222 lab=vssa}
+T {minimum logic, half a period to settle} 1840 1780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1740 0 0 {name=M46 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 1740 0 0 {name=l223 lab=ack}
+C {lab_pin.sym} 2120 1710 0 1 {name=l224 lab=aoi_n2}
+C {lab_pin.sym} 2120 1770 0 1 {name=l225 lab=vssa}
+C {lab_pin.sym} 2120 1740 0 1 {name=l226 lab=vssa}
+T {minimum logic, half a period to settle} 2140 1780 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1960 0 0 {name=M47 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1960 0 0 {name=l227 lab=req}
+C {lab_pin.sym} 20 1990 0 1 {name=l228 lab=aoi_p}
+C {lab_pin.sym} 20 1930 0 1 {name=l229 lab=vdda}
+C {lab_pin.sym} 20 1960 0 1 {name=l230 lab=vdda}
+T {minimum logic, half a period to settle} 40 2000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1960 0 0 {name=M48 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1960 0 0 {name=l231 lab=ackb}
+C {lab_pin.sym} 320 1990 0 1 {name=l232 lab=aoi_p}
+C {lab_pin.sym} 320 1930 0 1 {name=l233 lab=vdda}
+C {lab_pin.sym} 320 1960 0 1 {name=l234 lab=vdda}
+T {minimum logic, half a period to settle} 340 2000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1960 0 0 {name=M49 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 1960 0 0 {name=l235 lab=reqb}
+C {lab_pin.sym} 620 1990 0 1 {name=l236 lab=answered}
+C {lab_pin.sym} 620 1930 0 1 {name=l237 lab=aoi_p}
+C {lab_pin.sym} 620 1960 0 1 {name=l238 lab=vdda}
+T {minimum logic, half a period to settle} 640 2000 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1960 0 0 {name=M50 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 1960 0 0 {name=l239 lab=ack}
+C {lab_pin.sym} 920 1990 0 1 {name=l240 lab=answered}
+C {lab_pin.sym} 920 1930 0 1 {name=l241 lab=aoi_p}
+C {lab_pin.sym} 920 1960 0 1 {name=l242 lab=vdda}
+T {minimum logic, half a period to settle} 940 2000 0 0 0.15 0.15 {}
+T {answered = req XNOR ack} 1200 1960 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2180 0 0 {name=M51 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2180 0 0 {name=l243 lab=refx}
+C {lab_pin.sym} 20 2210 0 1 {name=l244 lab=refdummy0}
+C {lab_pin.sym} 20 2150 0 1 {name=l245 lab=vdda}
+C {lab_pin.sym} 20 2180 0 1 {name=l246 lab=vdda}
+T {dummy, refx sees the clock load that fbx drives} 40 2220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2180 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2180 0 0 {name=l247 lab=refx}
+C {lab_pin.sym} 320 2150 0 1 {name=l248 lab=refdummy0}
+C {lab_pin.sym} 320 2210 0 1 {name=l249 lab=vssa}
+C {lab_pin.sym} 320 2180 0 1 {name=l250 lab=vssa}
+T {dummy, refx sees the clock load that fbx drives} 340 2220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2180 0 0 {name=M53 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 2180 0 0 {name=l251 lab=fbi}
+C {lab_pin.sym} 620 2210 0 1 {name=l252 lab=fbdummy2}
+C {lab_pin.sym} 620 2150 0 1 {name=l253 lab=vdda}
+C {lab_pin.sym} 620 2180 0 1 {name=l254 lab=vdda}
+T {dummy, fb sees the clock loads of ref} 640 2220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2180 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 2180 0 0 {name=l255 lab=fbi}
+C {lab_pin.sym} 920 2150 0 1 {name=l256 lab=fbdummy2}
+C {lab_pin.sym} 920 2210 0 1 {name=l257 lab=vssa}
+C {lab_pin.sym} 920 2180 0 1 {name=l258 lab=vssa}
+T {dummy, fb sees the clock loads of ref} 940 2220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2180 0 0 {name=M55 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 2180 0 0 {name=l259 lab=fbi}
+C {lab_pin.sym} 1220 2210 0 1 {name=l260 lab=fbdummy3}
+C {lab_pin.sym} 1220 2150 0 1 {name=l261 lab=vdda}
+C {lab_pin.sym} 1220 2180 0 1 {name=l262 lab=vdda}
+T {dummy, fb sees the clock loads of ref} 1240 2220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2180 0 0 {name=M56 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2180 0 0 {name=l263 lab=fbi}
+C {lab_pin.sym} 1520 2150 0 1 {name=l264 lab=fbdummy3}
+C {lab_pin.sym} 1520 2210 0 1 {name=l265 lab=vssa}
+C {lab_pin.sym} 1520 2180 0 1 {name=l266 lab=vssa}
+T {dummy, fb sees the clock loads of ref} 1540 2220 0 0 0.15 0.15 {}

@@ -107,8 +107,11 @@ module model_unit_tb;
         repeat (3) cycle();
         $display("t0_edges_under_floor = %0d", t0_edges);
 
-        // armed on a dead line: with a live pre-stage up sets and stays set
+        // armed on a dead line: with a live pre-stage up sets and stays set.
+        // The stages hold a stopped line's levels, t8b high, t5b low and t6b high.
         set_vctrl(0.3);
+        core.stage[8:1] = 8'b10101010;
+        #1.0;
         t0_edges = 0;
         t8_edges = 0;
         pump_en = 1'b1;
@@ -118,6 +121,8 @@ module model_unit_tb;
         $display("t0_edges_dead_line = %0d", t0_edges);
         $display("t8_edges_dead_line = %0d", t8_edges);
         $display("up_held = %0d", core.up);
+        $display("t8b_dead_line = %0d", core.t8b);
+        $display("wide_dead_line = %0d", wide);
         $finish;
     end
 

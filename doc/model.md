@@ -9,7 +9,7 @@ model/lipclk_model.sv stands in for lipclk_core (refin, vcdl, pfd, lockwin, cp a
 | refin | line_in is run and not ref. A change of run while ref is high makes no edge, so after a wake the first t0b rise comes from the reference rising edge after the one that raised run. |
 | vcdl | t0b follows line_in inverted after t0_delay, with vctrl taken at the line_in edge, down to t0_floor_v (the pre-stage's own floor keeps it moving there). Eight inverting stages follow, each taking line_delay/8 at the vctrl of the moment its input moves, so an edge in flight speeds up or slows down with vctrl as it does in the circuit. t5b, t6b and t8b are the outputs of stages 5, 6 and 8. Below vctrl_floor_v the stages pass no edge, and edges in flight stop where they are. When vctrl climbs back over the floor, every stage settles at once to the inverse of its input, as static CMOS would. A stopped line sits with t0b, t6b and t8b high and t5b low. |
 | pfd | The arming flop takes pfd_en at every t0b rise. At the arming edge the up flop is still in reset, so the first pulse is a dn. up sets on t0b and dn on t8b, and both clear reset_pulse_ps after the later one. pfd_en low clears all three at once. With the reference stopped while awake, dn stays set. |
-| lockwin | late is t8b still low window_lag_ps after a t0b rise, early is t0b still low window_lead_ps after a t8b rise, and bad5 and bad6 are t5b high or t6b low at a t0b rise (a harmonic lock). wide is high unless a t0b rise has been seen since pfd_en rose and all four flags are clear. The flags are reset while pfd_en is low, so wide is high then, as in lockwin.sch. |
+| lockwin | late is t8b still low window_lag_ps after a t0b rise, early is t0b still low window_lead_ps after a t8b rise, and bad5 and bad6 are t5b high or t6b low at a t0b rise (a harmonic lock). dead is high at a t0b rise with no falling t8b edge since the previous one, and from pfd_en rising until the first. wide is high unless dead and all four flags are clear. The flags are reset while pfd_en is low, so wide is high then, as in lockwin.sch. |
 | cp, lf | With pump_en high, dV/dt = (up Iup(V) - dn Idn(V)) / C. up_floor_ua is added once up has stayed set for up_floor_delay_ns. With pump_en low it is leak(V) / C. Ipreset(V) / C is added while preset is asserted. |
 
 Two effects are lumped into steps. The line's gate charge moves vctrl by step_sleep_mv when pump_en (and run) fall and by step_wake_mv when they rise. At every comparison the charge offset_ps × Icp - (Iup - Idn) × reset_pulse_ps is added, so that equal edges give exactly the cp bench's net charge per cycle. The second term is there because the DC mismatch over the reset pulse is already integrated.
