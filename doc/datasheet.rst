@@ -60,7 +60,7 @@ The figures below come from three corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -
 Start and sleep
 ---------------
 
-The wake-up controller runs on the reference. After por_n rises it waits two reference cycles, asserts preset for four cycles to charge the filter to VDD, and then raises run and pump_en on a rising edge of the reference, while ref is high, so the input stage makes no edge. pfd_en follows on the next falling edge. From VDD the line is at its shortest, so the detector's first pulse is a DN and the loop moves towards the 10 ns lock point from the short-delay side, which rules out a harmonic lock. The controller skips two lock-window samples and raises clk_ready after eight consecutive quiet ones.
+The wake-up controller runs on the reference. After por_n rises it waits two reference cycles, asserts preset for four cycles to charge the filter to VDD, and then raises run and pump_en on a rising edge of the reference, while ref is high, so the input stage makes no edge. pfd_en follows on the next falling edge. From VDD the line is at its shortest, so the detector's first pulse is a DN and the loop moves towards the 10 ns lock point from the short-delay side, which rules out a harmonic lock. The controller skips two lock-window samples and raises clk_ready after eight consecutive quiet ones. After 32 consecutive wide samples it drops pfd_en for one cycle and arms the detector again, which brings back a line that revived on the short side of its lock point.
 
 Sleep clears clk_ready, pfd_en, pump_en, run and preset at once, through one gate each, without a clock. The detector disarms, the pump stops with both switches open, the line stops with its bias branches off, and Vctrl floats on the filter. The reference may stop right after sleep rises. In sleep the controller gates its own clock except for its three synchronisers. A runt can reach clk_out in the line's last 10 ns, after clk_ready has fallen.
 

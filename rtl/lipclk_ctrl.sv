@@ -23,6 +23,8 @@ module lipclk_ctrl (
     localparam int SKIP_SAMPLES  = 2;
     localparam int QUIET_SAMPLES = 8;
     localparam int WIDE_SAMPLES  = 4;
+    localparam int REARM_SAMPLES = 32;
+    localparam int RUN_BITS      = $clog2(REARM_SAMPLES);
 
     // Power-on reset synchroniser
     logic [1:0] reset_sync;
@@ -103,10 +105,11 @@ module lipclk_ctrl (
 
     // Detector enable, falling edge
     logic pfd_en_q;
+    logic rearm;
 
     always_ff @(negedge gated_clk or negedge stop_n)
         if (!stop_n) pfd_en_q <= 1'b0;
-        else         pfd_en_q <= active;
+        else         pfd_en_q <= active & ~rearm;
 
     // Lock qualification, one sample per falling edge while armed
     logic [1:0] skip_count;
@@ -118,6 +121,10 @@ module lipclk_ctrl (
 
     always_ff @(negedge gated_clk or negedge stop_n)
         if (!stop_n) begin
+            skip_count   <= '0;
+            sample_count <= '0;
+            clk_ready_q  <= 1'b0;
+        end else if (rearm) begin
             skip_count   <= '0;
             sample_count <= '0;
             clk_ready_q  <= 1'b0;
@@ -143,6 +150,27 @@ module lipclk_ctrl (
                     sample_count <= sample_count + 3'd1;
                 end
             end
+        end
+
+    // Detector re-arm
+    // A line that revives after vctrl has passed its lock point delivers each
+    // t8b edge after its own t0b edge, so the detector pairs them the wrong way
+    // round and drives vctrl to VDD with wide high. After REARM_SAMPLES wide
+    // samples in a row we drop pfd_en for one cycle and arm again, so that the
+    // detector's first pulse is a DN. The run is longer than any acquisition
+    // from a line longer than one period, where that DN would be wrong.
+    logic [RUN_BITS-1:0] wide_run;
+
+    always_ff @(negedge gated_clk or negedge stop_n)
+        if (!stop_n) begin
+            wide_run <= '0;
+            rearm    <= 1'b0;
+        end else if (rearm) begin
+            wide_run <= '0;
+            rearm    <= 1'b0;
+        end else if (pfd_en_q && skip_count == 2'(SKIP_SAMPLES)) begin
+            wide_run <= wide_sample ? wide_run + 1'b1 : '0;
+            rearm    <= wide_sample && wide_run == RUN_BITS'(REARM_SAMPLES - 1);
         end
 
     // Outputs

@@ -209,6 +209,31 @@ module ctrl_tb;
         check(clk_ready === 1'b1, "high after eight quiet samples following a wide one");
     endtask
 
+    // A run of thirty-one wide samples leaves the detector armed
+    task automatic short_wide_run();
+        @(posedge clk) #1 wide = 1'b1;
+        fall(31);
+        @(posedge clk) #1 wide = 1'b0;
+        fall(4);
+        check(pfd_en === 1'b1, "thirty-one wide samples leave pfd_en high");
+    endtask
+
+    // The thirty-second drops pfd_en for one cycle, and lock qualification
+    // starts again as after arming
+    task automatic wide_run_rearms();
+        @(posedge clk) #1 wide = 1'b1;
+        fall(32);
+        @(posedge clk) #1 wide = 1'b0;
+        fall(2);
+        check(pfd_en === 1'b1, "pfd_en high on the thirty-second wide sample");
+        fall();
+        check(pfd_en === 1'b0 && run === 1'b1 && pump_en === 1'b1,
+              "pfd_en alone low on the falling edge after it");
+        fall();
+        check(pfd_en === 1'b1, "pfd_en high again one cycle later");
+        expect_ready_after_arming("re-arm");
+    endtask
+
     initial begin
         $timeformat(-9, 3, " ns", 0);
 
@@ -220,6 +245,10 @@ module ctrl_tb;
         wide_then_quiet();
         wide_drops_ready();
         interrupted_count();
+
+        $display("detector re-arm");
+        short_wide_run();
+        wide_run_rearms();
 
         $display("sleep and wake at several phases");
         foreach (phases[i]) begin
