@@ -323,7 +323,8 @@ meas tran w5 find v(wide) at=56n
 let e = $errs + ((w5 gt half) ne 1)
 set errs = "$&e"
 
-* dead line: t8b held low, held high, then held high and revived at lock; wide read as before
+* dead line: t8b held low, held high, then held high and restarted at lock; wide read as before.
+* Each read starts at -1, so a failed meas counts as an error instead of keeping the last value.
 set dead = "0"
 alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.4000n 10n ]
 alter @vm5[pulse] = [ 0 $vsup 2.7500n 100p 100p 5.4000n 10n ]
@@ -331,49 +332,61 @@ alter @vm6[pulse] = [ 0 $vsup 9.5000n 100p 100p 4.4000n 10n ]
 alter @vfb[pwl] = [ 0 0 20n 0 ]
 tran 20p 60n
 let half = $vsup / 2
+let w2 = -1
 meas tran w2 find v(wide) at=26n
-let e = $dead + ((w2 gt half) ne 1)
+let e = $dead + ((w2 gt half) ne 1) + (w2 lt -0.5)
 set dead = "$&e"
+let w3 = -1
 meas tran w3 find v(wide) at=36n
-let e = $dead + ((w3 gt half) ne 1)
+let e = $dead + ((w3 gt half) ne 1) + (w3 lt -0.5)
 set dead = "$&e"
+let w4 = -1
 meas tran w4 find v(wide) at=46n
-let e = $dead + ((w4 gt half) ne 1)
+let e = $dead + ((w4 gt half) ne 1) + (w4 lt -0.5)
 set dead = "$&e"
+let w5 = -1
 meas tran w5 find v(wide) at=56n
-let e = $dead + ((w5 gt half) ne 1)
+let e = $dead + ((w5 gt half) ne 1) + (w5 lt -0.5)
 set dead = "$&e"
 
 alter @vfb[pwl] = [ 0 $vsup 20n $vsup ]
 tran 20p 60n
 let half = $vsup / 2
+let w2 = -1
 meas tran w2 find v(wide) at=26n
-let e = $dead + ((w2 gt half) ne 1)
+let e = $dead + ((w2 gt half) ne 1) + (w2 lt -0.5)
 set dead = "$&e"
+let w3 = -1
 meas tran w3 find v(wide) at=36n
-let e = $dead + ((w3 gt half) ne 1)
+let e = $dead + ((w3 gt half) ne 1) + (w3 lt -0.5)
 set dead = "$&e"
+let w4 = -1
 meas tran w4 find v(wide) at=46n
-let e = $dead + ((w4 gt half) ne 1)
+let e = $dead + ((w4 gt half) ne 1) + (w4 lt -0.5)
 set dead = "$&e"
+let w5 = -1
 meas tran w5 find v(wide) at=56n
-let e = $dead + ((w5 gt half) ne 1)
+let e = $dead + ((w5 gt half) ne 1) + (w5 lt -0.5)
 set dead = "$&e"
 
 alter @vfb[pwl] = [ 0 $vsup 36.5000n $vsup 36.6000n 0 42.0000n 0 42.1000n $vsup 46.5000n $vsup 46.6000n 0 52.0000n 0 52.1000n $vsup 56.5000n $vsup 56.6000n 0 70n 0 ]
 tran 20p 60n
 let half = $vsup / 2
+let w2 = -1
 meas tran w2 find v(wide) at=26n
-let e = $dead + ((w2 gt half) ne 1)
+let e = $dead + ((w2 gt half) ne 1) + (w2 lt -0.5)
 set dead = "$&e"
+let w3 = -1
 meas tran w3 find v(wide) at=36n
-let e = $dead + ((w3 gt half) ne 1)
+let e = $dead + ((w3 gt half) ne 1) + (w3 lt -0.5)
 set dead = "$&e"
+let w4 = -1
 meas tran w4 find v(wide) at=46n
-let e = $dead + ((w4 gt half) ne 0)
+let e = $dead + ((w4 gt half) ne 0) + (w4 lt -0.5)
 set dead = "$&e"
+let w5 = -1
 meas tran w5 find v(wide) at=56n
-let e = $dead + ((w5 gt half) ne 0)
+let e = $dead + ((w5 gt half) ne 0) + (w5 lt -0.5)
 set dead = "$&e"
 
 * window: bisection on a steady lead, fb early, then fb late, 50 % duty and lock taps

@@ -26,6 +26,8 @@ x5 and x7 add one clock load on refi and x6 one on fbx. Two dummy inverters on f
 | slow | 202.7 | 188.7 | 0 | 0 |
 | fast | 130.1 | 125.4 | 0 | 0 |
 
+The lockwin of the previous commit gives dead_line_errors = 6 on the same bench at tt: every read of the case with t8b held high and the first two of the restarted case. tests/test_lockwin_deck.py runs the case's reads against a known wide, and a read that fails counts as an error.
+
 The three more flip-flops raise lockwin's sleep current at fast from 0.032 to 0.044 uA against 0.1 uA (sleep bench).
 
 With the model's lockwin changed the same way, the gap and wake sweeps at tt give no early rise (`signoff sim signoff/lipclk.toml model --corner tt`).

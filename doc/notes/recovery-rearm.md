@@ -33,8 +33,14 @@ The controller's REARM_SAMPLES was swept in the model's gap and wake sweeps at t
 
 N = 16 re-arms inside the cold lock and lost the 0.40 V wake, and N = 64 doubles the time a short line waits and also lost the 0.40 V wake. We chose N = 32. The cases still not relocked are the gaps of 500 and 1000 periods and the wakes from 0.30 and 0.35 V, where the subthreshold up current (cause 1) takes more than 5 us to lift vctrl back to the floor. With N = 32 the 100-period gaps that start at 9/16 to 15/16 of a period took 1740 ns against 1264 ns at the other phases, which looks like a re-arm during an acquisition from the long side, but we did not trace them.
 
-The same sweep with an up floor of 0.3 uA assumed in the parameter file (up_floor_ua 0.3, up_floor_delay_ns 10, not yet measured on any pump) relocked every gap and every wake, with a worst of 1800 ns for the gaps and 2845 ns for the wake from 0.30 V.
+At fast (`signoff sim signoff/lipclk.toml model --corner fast`, N = 32) the gaps not relocked fell from 83 to 16 and the wakes from 9 of 34 to 1, the wake from 0.30 V, again with no early rise and the cold lock unchanged at 312.2 ns.
+
+The same sweep with an up floor of 0.3 uA assumed in the parameter file (up_floor_ua 0.3, up_floor_delay_ns 10, not yet measured on any pump) relocked every gap and every wake, with a worst of 1800 ns for the gaps and 2845 ns for the wake from 0.30 V at tt, and 2025 ns and 1695 ns at fast. These figures stand only until the pump's floor is measured.
 
 ## Other fixes considered
 
 Limiting how long UP may stay set while t8 is dead would slow the climb and so the overshoot, but a limit that halves the climb brings the first revived edge to the detector in either state, and a t8b edge that finds UP clear starts the wrong pairing for a line longer than T. It also changes the detector's reset path, which sets the static phase error. The re-arm changes neither block and leaves every normal wake as it was.
+
+## Cost in the controller
+
+The re-arm adds six flip-flops (the run counter and the re-arm flag). The routed controller still meets timing, but the longer clock tree takes the worst slack at the slow Liberty from 0.351 to 0.064 ns, on the path from preset_q to the preset pin (flow bench at tt). The controller's leakage with the reference stopped rose from 0.0096 to 0.0131 uA at fast (ctrl_leakage bench). A normal wake never reaches 32 wide samples, so its relock is unchanged (model_relock 145.3 ns at tt, 145.2 ns at fast).
