@@ -43,4 +43,4 @@ Limiting how long UP may stay set while t8 is dead would slow the climb and so t
 
 ## Cost in the controller
 
-The re-arm adds six flip-flops (the run counter and the re-arm flag). The routed controller still meets timing, but the longer clock tree takes the worst slack at the slow Liberty from 0.351 to 0.064 ns, on the path from preset_q to the preset pin (flow bench at tt). The controller's leakage with the reference stopped rose from 0.0096 to 0.0131 uA at fast (ctrl_leakage bench). A normal wake never reaches 32 wide samples, so its relock is unchanged (model_relock 145.3 ns at tt, 145.2 ns at fast).
+The re-arm adds six flip-flops (the run counter and the re-arm flag). The routed controller still meets timing, but the longer clock tree takes the worst slack at the slow Liberty from 0.351 to 0.064 ns, on the path from preset_q to the preset pin (flow bench at tt). The controller's leakage with the reference stopped rose from 0.0096 to 0.0131 uA at fast (ctrl_leakage bench). A normal wake never reaches 32 wide samples, so its relock is unchanged: the 1000 sleeps of the model record give 145.3 ns worst and 141.0 ns mean at tt with and without the re-arm (145.2 ns worst at fast).
