@@ -101,13 +101,14 @@ wrdata preset.dat v(vctrl) i(vhold)
 
 * Sleep leakage: every point starts from its own operating point and is read 150 to 200 ns
 * later. gmin and abstol are lowered here only, because the default gmin puts about 1 pA on
-* every junction. Under ngbehavior=hsa (the sign-off's init file) spice3 gmin stepping fails at
-* slow and a transient operating point leaves the off nodes relaxing for microseconds, so
-* gmin stepping is turned off and source stepping finds each point.
+* every junction. Under ngbehavior=hsa (the sign-off's init file) the fixed gmin steps, and
+* source stepping alone, each failed at one slow point, and a transient operating point leaves
+* the off nodes relaxing for microseconds, so dynamic gmin stepping runs first and source
+* stepping gets 500 steps.
 alter vpre dc = 0
 * 10 ohm in series keeps the held current from ringing from one time step to the next
 alter rhold 10
-option gmin=1e-15 abstol=1e-15 itl1=5000 gminsteps=0 srcsteps=200
+option gmin=1e-15 abstol=1e-15 itl1=5000 srcsteps=500
 setplot const
 let k = 0
 let vk = 0

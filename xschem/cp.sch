@@ -285,6 +285,12 @@ C {lab_pin.sym} 1520 1730 0 1 {name=l174 lab=u1}
 C {lab_pin.sym} 1520 1790 0 1 {name=l175 lab=vctrl}
 C {lab_pin.sym} 1520 1760 0 1 {name=l176 lab=vdda}
 T {copy of M43 onto vctrl; from u1, not us, since 0.3 fF more on us added 3 ps of tail charge} 1540 1800 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1760 0 0 {name=M47 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1760 0 0 {name=l185 lab=fp}
+C {lab_pin.sym} 1820 1730 0 1 {name=l186 lab=u1}
+C {lab_pin.sym} 1820 1790 0 1 {name=l187 lab=vctrl}
+C {lab_pin.sym} 1820 1760 0 1 {name=l188 lab=vdda}
+T {M47: a second copy of M44, so the floor at slow lifts vctrl from 0.3 V within the 2 us recovery bound; a third copy pushed pump_mismatch to 6.9% at fast, since the bench holds UP past the floor delay} 1840 1820 0 0 0.15 0.15 {}
 T {floor delay: fp is held at u1 until UP has stayed set for 5 to 16 ns, so the reset pulses at lock never open the floor} 0 1980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1980 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1980 0 0 {name=l177 lab=up}

@@ -23,4 +23,4 @@ The cp bench reads its sleep leakage the same way, without the raised iteration 
 
 With the line's floor now judged by t8's full swing, the leakage grid at slow starts at 0.8625 V instead of 0.850 V. Under `signoff sim signoff/lipclk.toml model --corner slow` the second leakage point then fell back to a transient operating point, and the extraction stopped. Raising gminsteps and srcsteps from 40 to 100 did not help, although the same deck run by hand with `ngspice -b pump.sp` in the run folder found every operating point.
 
-The two runs differ in the init file. The sign-off points SPICE_USERINIT_DIR at a .spiceinit that sets ngbehavior=hsa, and a hand run reads none. With that file the hand run fails the same way, and spice3 gmin stepping is what fails. The leakage runs now turn gmin stepping off (gminsteps=0) and let source stepping (srcsteps=200, itl1=5000) find each point. Every point then converged without a transient operating point, and the ten points read between 0 and 0.5 fA at slow, as before.
+The two runs differ in the init file. The sign-off points SPICE_USERINIT_DIR at a .spiceinit that sets ngbehavior=hsa, and a hand run reads none. With that file the hand run fails the same way, and spice3 gmin stepping is what fails. Turning gmin stepping off (gminsteps=0) and leaving source stepping (srcsteps=200, itl1=5000) to find each point fixed that grid, but after the pump's up floor was added the third slow point failed source stepping too. The leakage runs now keep ngspice's dynamic gmin stepping (the default gminsteps) and give source stepping 500 steps with itl1=5000. With the init file, every point of the slow, tt and fast pump decks of that build then converged without a transient operating point, and so did the slow deck from before the up floor.
