@@ -52,8 +52,8 @@ xld6 d6b vddl 0 gate_in
 
 * Threshold probe: the starving PMOS's size at 100 nA * W/L, used as the level
 * at which vbp turns the pull-up on (end of the dead time).
-xvtp vtpn vtpn vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-itp vtpn 0 667n
+xvtp vtpn vtpn vddp vddp sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+itp vtpn 0 800n
 
 .control
 set num_threads=1
@@ -224,9 +224,21 @@ let p = (s2r + s4r + s6r + s8r + s1f + s3f + s5f + s7f)/8
 
 * Dead time of stage 4: from its branch turning on (inb rising through VDD/2) until vbp
 * has fallen to the PMOS threshold. The input-to-threshold time is printed beside it.
+* The clamp can leave vbp at or under the threshold before the branch turns on, and then
+* there is no dead time; the input-to-threshold time then ends at the branch turning on.
 let vbpon = vdd_v - vtp
-meas tran dead trig v(xline.x4.inb) val=$&vh rise=3 targ v(xline.x4.vbp) val=$&vbpon fall=3
-meas tran late trig v(xline.t3) val=$&vh fall=3 targ v(xline.x4.vbp) val=$&vbpon fall=3
+meas tran t3fall when v(xline.t3)=$&vh fall=3
+meas tran branch_on when v(xline.x4.inb)=$&vh rise=3
+meas tran vbp_start find v(xline.x4.vbp) at=$&branch_on
+if vbp_start > vbpon
+  meas tran vbp_reached when v(xline.x4.vbp)=$&vbpon fall=1 td=$&branch_on
+  let dead = vbp_reached - branch_on
+  let late = vbp_reached - t3fall
+else
+  let dead = 0
+  let late = branch_on - t3fall
+end
+let vbp_start_v = vbp_start
 
 * tap high times; odd taps start high, so their third high phase ends at the fourth fall
 meas tran h1 trig v(t1b) val=$&vh rise=3 targ v(t1b) val=$&vh fall=4
@@ -289,6 +301,7 @@ echo "kd_ns_per_v = $&kd_ns_per_v"
 echo "line_delay_ns = $&line_delay_ns"
 echo "line_power_uw = $&line_power_uw"
 echo "vtp_v = $&vtp_v"
+echo "vbp_start_v = $&vbp_start_v"
 
 * t0 at vctrl = 0 V with the 100 MHz reference, where only the pre-stage's floor moves it
 let v10 = 0.1*vdd_v

@@ -2,17 +2,19 @@
 
 # device sizes, W and L in um
 array set size {
-    starve_p         {2    0.25}
+    starve_p         {4    0.5}
     switch_p         {3.3  0.18}
     switch_n         {0.42 0.15}
     starve_n         {3    2}
-    diode_p          {1    0.25}
+    diode_p          {2    0.5}
     diode_switch_p   {1.5  0.25}
+    branch_gate_p    {1    0.15}
+    clamp_n          {0.42 2}
     branch_n         {1    0.15}
     branch_starve_n  {3    2}
     reset_p          {0.42 0.25}
     hold_n           {0.42 0.15}
-    inverse_p        {0.84 0.15}
+    inverse_p        {2    0.15}
     inverse_en_p     {0.84 0.15}
     inverse_n        {0.42 0.15}
     inverse_en_n     {0.42 0.15}
@@ -32,25 +34,30 @@ set loaded_taps {1 2 3 4 7}
 # Columns left to right, each a PMOS over an NMOS: {name size gate drain source}.
 # The two devices of a column share their gate net, or the PMOS gate track lies
 # at least two tracks above the NMOS one, because their gate stubs meet in the
-# middle channel. The bias branch keeps vbp short, and both inputs sit at the
-# right end next to the output riser.
+# middle channel. The bias branch keeps vbp short, and both inputs sit next to
+# the output riser. M17 stands alone right of the inputs, since its gate is the
+# output and takes the io track's output side.
 set stage_columns {
     {{M15 enable_p en enb vdda}          {M16 enable_n en enb vssa}}
-    {{M6 diode_switch_p enb pd vdda}      {M10 hold_n enb vbp vssa}}
-    {{M9 reset_p inb vbp vdda}           {M7 branch_n inb vbp nb}}
+    {{M6 diode_switch_p enb pe vdda}      {M10 hold_n enb vbp vssa}}
+    {{M9 reset_p inb pd vdda}           {M7 branch_n inb vbp nb}}
     {{M5 diode_p vbp vbp pd}            {M8 branch_starve_n vctrl nb vssa}}
+    {{}                                  {M18 clamp_n vctrl vbp vssa}}
     {{M1 starve_p vbp px vdda}           {M4 starve_n vctrl nx vssa}}
     {{M12 inverse_en_p en inb vdda}      {M14 inverse_en_n en ns vssa}}
     {{M11 inverse_p in inb vdda}         {M13 inverse_n in inb ns}}
     {{M2 switch_p in out px}             {M3 switch_n in out nx}}
+    {{M17 branch_gate_p out pd pe}}
 }
 
 # Tracks of each channel, bottom to top, in and out sharing the io track.
 # Nets that rise between the channels take the tracks nearest the rows.
+# A vssa track runs the whole row between the vctrl strap and en, so that
+# en's step at sleep entry couples into the supply and not into vctrl.
 set stage_tracks {
     bottom {ns nb nx enb inb vbp out}
-    middle {vctrl en enb inb io vbp}
-    top    {out vbp inb enb px pd}
+    middle {vctrl vssa en enb inb io vbp}
+    top    {out vbp inb enb px pd pe}
 }
 
 # Risers on metal3: {net device channels}. Each stands on the right edge of
@@ -74,7 +81,7 @@ set load_column {{LP load_p db vdda vdda} {LN load_n db vssa vssa}}
 
 set tap_tracks {
     bottom {- - - db tb bm am}
-    middle {vctrl en am bm tap db}
+    middle {vctrl vssa en am bm tap db}
     top    {am bm tb db - -}
 }
 
@@ -106,7 +113,7 @@ set floor_columns {
 # The middle channel keeps the row's vctrl, en and io tracks where the stage has them.
 # floor_enb takes the first free one, since every column shares its gate net.
 proc floor_middle {tracks} {
-    set middle [lmap net [dict get $tracks middle] {expr {$net in {vctrl en io} ? $net : "-"}}]
+    set middle [lmap net [dict get $tracks middle] {expr {$net in {vctrl vssa en io} ? $net : "-"}}]
     lset middle [lsearch -exact $middle -] floor_enb
     return $middle
 }
@@ -134,12 +141,12 @@ set right_columns {
 }
 set left_tracks {
     bottom {- - - - - - -}
-    middle {vctrl en vssa - io vdda}
+    middle {vctrl vssa en - - io vdda}
     top    {- - - - - -}
 }
 set right_tracks {
     bottom {- - - - - - -}
-    middle {vctrl en vssa - - vdda}
+    middle {vctrl vssa en - - - vdda}
     top    {- - - - - -}
 }
 
@@ -180,6 +187,7 @@ proc column_pitch {column} {
     if {[is_tie $column]} { return [expr {0.15 + $::column_gap}] }
     set length 0
     foreach dev $column {
+        if {$dev eq ""} continue
         set l [lindex $::size([lindex $dev 1]) 1]
         if {$l > $length} { set length $l }
     }
@@ -234,6 +242,7 @@ proc band {name cell_lists tracks} {
         foreach column $columns {
             if {[is_tie $column]} continue
             foreach dev $column index {0 1} {
+                if {$dev eq ""} continue
                 lassign $::size([lindex $dev 1]) w l
                 set s [learn [device_model $dev $index] $w $l]
                 if {$index == 1} {
@@ -350,6 +359,7 @@ proc draw_cell {cell geometry columns tracks risers edges width {start ""} {poin
             continue
         }
         foreach dev $column index {0 1} {
+            if {$dev eq ""} continue
             lassign $dev name key gate drain source
             lassign $::size($key) w l
             set model [device_model $dev $index]
@@ -478,7 +488,7 @@ set tap_width [cell_width $tap_load_columns 0]
 set left_width [cell_width $left_columns 0]
 set right_width [cell_width $right_columns 0]
 set floor_width [cell_width $floor_columns 0]
-set io_y [lindex $stage_band(middle) 4]
+set io_y [track_y stage_band middle $stage_tracks io]
 set riser_x [expr {$stage_width - $riser_inset}]
 
 proc via_stack {x y} {
@@ -491,15 +501,15 @@ proc via_stack {x y} {
 # stage's inputs on metal4, above every track, and lands between the two
 # input columns.
 set centers [column_centers $stage_columns $edge_margin]
-set land [expr {([lindex $centers end-1] + [lindex $centers end]) / 2}]
+set land [expr {([lindex $centers [column_of $stage_columns M11]] + [lindex $centers [column_of $stage_columns M2]]) / 2}]
 draw_cell vcdl_stage stage_band $stage_columns $stage_tracks $stage_risers \
-    {{middle out right} {middle vctrl both} {middle en both}} $stage_width "" [list middle in $land]
+    {{middle out right} {middle vctrl both} {middle vssa both} {middle en both}} $stage_width "" [list middle in $land]
 rect m4 0 [expr {$io_y - 0.17}] [expr {$land + 0.2}] [expr {$io_y + 0.17}]
 rect m4 [expr {$riser_x - 0.3}] [expr {$io_y - 0.17}] $stage_width [expr {$io_y + 0.17}]
 via_stack $land $io_y
 rect via3 [expr {$riser_x - 0.16}] [expr {$io_y - 0.16}] [expr {$riser_x + 0.16}] [expr {$io_y + 0.16}]
 
-set tap_edges {{middle tap left} {middle vctrl both} {middle en both}}
+set tap_edges {{middle tap left} {middle vctrl both} {middle vssa both} {middle en both}}
 draw_cell vcdl_tap stage_band $tap_columns $tap_tracks $tap_risers $tap_edges $tap_width
 rect m4 0 [expr {$io_y - 0.17}] $tap_width [expr {$io_y + 0.17}]
 draw_cell vcdl_tap_load stage_band $tap_load_columns $tap_tracks \
@@ -507,14 +517,14 @@ draw_cell vcdl_tap_load stage_band $tap_load_columns $tap_tracks \
 rect m4 0 [expr {$io_y - 0.17}] $tap_width [expr {$io_y + 0.17}]
 
 draw_cell vcdl_end_left stage_band $left_columns $left_tracks {} \
-    {{middle io both} {middle vctrl both} {middle en both}} $left_width
+    {{middle io both} {middle vctrl both} {middle vssa both} {middle en both}} $left_width
 rect m4 0 [expr {$io_y - 0.17}] $left_width [expr {$io_y + 0.17}]
 via_stack [expr {$left_width - 0.4}] $io_y
 draw_cell vcdl_end_right stage_band $right_columns $right_tracks {} \
-    {{middle vctrl both} {middle en both}} $right_width
+    {{middle vctrl both} {middle vssa both} {middle en both}} $right_width
 
 draw_cell vcdl_floor stage_band $floor_columns $floor_tracks $floor_risers \
-    {{middle io both} {middle vctrl both} {middle en both}} $floor_width
+    {{middle io both} {middle vctrl both} {middle vssa both} {middle en both}} $floor_width
 rect m4 0 [expr {$io_y - 0.17}] $floor_width [expr {$io_y + 0.17}]
 
 # top cell: stages and tap buffers alternate along one row
@@ -568,8 +578,8 @@ proc riser_label {name x y index} {
 }
 
 set vctrl_y [lindex $stage_band(middle) 0]
-set en_y [lindex $stage_band(middle) 1]
-set label_y [lindex $stage_band(middle) 2]
+set en_y [track_y stage_band middle $stage_tracks en]
+set label_y [track_y stage_band middle $stage_tracks enb]
 port_label line_in m2 0 [expr {$io_y - 0.15}] 0.4 [expr {$io_y + 0.15}] 1
 port_label vctrl m2 0 [expr {$vctrl_y - 0.4}] 0.4 [expr {$vctrl_y + 0.4}] 2
 port_label en m2 0 [expr {$en_y - 0.15}] 0.4 [expr {$en_y + 0.15}] 3
