@@ -74,7 +74,11 @@ let delay_v05 = 0
 let dead_v05 = 0
 let w0 = 0
 let w8 = 0
+let x0 = 0
+let x8 = 0
 let delay_long = 0
+let delay_next = 0
+let dead_points = 0
 let vhi = 0
 let ghi = 0
 let vlo = 0
@@ -331,6 +335,7 @@ while fk < 5
     let fhi = ftry
   else
     let flo = ftry
+    let dead_points = dead_points + 1
   end
   let fk = fk + 1
 end
@@ -338,33 +343,44 @@ let vctrl_floor_v = fhi
 let vctrl_floor_margin_v = vlock - fhi
 echo "vctrl_floor_v = $&vctrl_floor_v"
 echo "vctrl_floor_margin_v = $&vctrl_floor_margin_v"
+echo "line_dead_points = $&dead_points"
 
 * Periodic t0 to t8 delay at the floor and at 0.5 V where the line still works there. Edges
 * are counted from rest, so the third t8 rise belongs to the third t0 rise even beyond one
-* period. A t8 edge missing from the window leaves no figure, which fails the rows.
+* period. A line that swallowed an early edge would pair edges one period apart, so the
+* third and fourth pairs must agree within 1 ns. A missing edge or a disagreement leaves no
+* figure, which fails the rows.
 alter vctl dc = $&fhi
-tran 10p 70n
+tran 10p 100n
 meas tran w0 when v(xline.t0)=$&vh rise=3
 meas tran w8 when v(xline.t8)=$&vh rise=3
-if w8 > w0
-  let delay_long = (w8 - w0)*1e9
+meas tran x0 when v(xline.t0)=$&vh rise=4
+meas tran x8 when v(xline.t8)=$&vh rise=4
+let delay_long = (w8 - w0)*1e9
+let delay_next = (x8 - x0)*1e9
+if (w8 > w0) & (x8 > x0) & (abs(delay_next - delay_long) < 1)
   echo "delay_floor_ns = $&delay_long"
   if fhi >= 0.5
     echo "line_delay_long_ns = $&delay_long"
   end
 else
-  echo "no third t8 edge within 70 ns at the floor"
+  echo "no consistent third and fourth t8 edges within 100 ns at the floor"
 end
 if fhi < 0.5
   alter vctl dc = 0.5
-  tran 10p 70n
+  tran 10p 100n
+  meas tran top8 max v(xline.t8) from=60n to=100n
+  meas tran bot8 min v(xline.t8) from=60n to=100n
   meas tran w0 when v(xline.t0)=$&vh rise=3
   meas tran w8 when v(xline.t8)=$&vh rise=3
-  if w8 > w0
-    let delay_long = (w8 - w0)*1e9
+  meas tran x0 when v(xline.t0)=$&vh rise=4
+  meas tran x8 when v(xline.t8)=$&vh rise=4
+  let delay_long = (w8 - w0)*1e9
+  let delay_next = (x8 - x0)*1e9
+  if (top8 > v90) & (bot8 < v10) & (w8 > w0) & (x8 > x0) & (abs(delay_next - delay_long) < 1)
     echo "line_delay_long_ns = $&delay_long"
   else
-    echo "no third t8 edge within 70 ns at vctrl = 0.5 V"
+    echo "no consistent third and fourth t8 edges within 100 ns at vctrl = 0.5 V"
   end
 end
 .endc

@@ -14,7 +14,7 @@ array set size {
     branch_starve_n  {3    2}
     reset_p          {0.42 0.25}
     hold_n           {0.42 0.15}
-    inverse_p        {2    0.15}
+    inverse_p        {1.08 0.15}
     inverse_en_p     {0.84 0.15}
     inverse_n        {0.42 0.15}
     inverse_en_n     {0.42 0.15}

@@ -91,12 +91,12 @@ C {lab_pin.sym} 1320 -70 0 1 {name=l45 lab=vssa}
 C {lab_pin.sym} 1320 -100 0 1 {name=l46 lab=vssa}
 T {vbp hold-low while en is low} 1370 -120 0 0 0.2 0.2 {}
 T {Local inverse of in, gated by en} 500 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 200 0 0 {name=M11 L=0.15 W=1.08 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 200 0 0 {name=l47 lab=in}
 C {lab_pin.sym} 720 230 0 1 {name=l48 lab=inb}
 C {lab_pin.sym} 720 170 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 720 200 0 1 {name=l50 lab=vdda}
-T {Wide, so inb rises early on the slow falling input at slow and the branch starts sooner; the NMOS stack stays minimum} 770 180 0 0 0.2 0.2 {}
+T {W 1.08 sets the trip point that turns the branch on: wider takes P/N under 0.7 at fast, narrower over 1.5 at slow} 770 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=l51 lab=en}
 C {lab_pin.sym} 1020 230 0 1 {name=l52 lab=inb}
