@@ -2,7 +2,7 @@
 
 lipclk is a delay-locked clock multiplier hard macro for a low-power SKY130 microcontroller. It turns a 100 MHz reference into a 400 MHz core clock. The reference runs through a line of eight current-starved inverting stages, and the loop trims the line until its last tap lands one reference period after its first. An XOR-OR edge combiner turns the eight taps into four times the reference frequency. The only state the loop keeps is the voltage on its filter capacitor, so the macro holds Vctrl through sleep and relocks in a few cycles after each wake.
 
-The line is built from dynamic delay cells. Each stage has its own Vctrl-to-PMOS bias branch, gated by the stage's own input, so bias current flows only while the stage pulls up. The branch's bias node is reset to VDD while the input is high, so every pull-up starts from the same state however long the stage sat idle.
+The line is built from dynamic delay cells. Each stage has its own Vctrl-to-PMOS bias branch, gated by the stage's own input and by its output, so bias current flows only while the stage's output rises. While the input is high the branch's bias node is clamped through its diode to the level of a small Vctrl copy current, about VDD - |Vtp|, so every pull-up starts from the same state however long the stage sat idle.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions, start and sleep sequence, results at every corner, power-down current and the main curves.
 

@@ -42,4 +42,4 @@ Magic extracts 712 fF of wiring in the row (vcdl.wiring_fF), about 9 fF on each 
 
 ## Status
 
-stage_ratio (tt and slow), line_delay_short_end (slow) and line_power (tt) are listed in signoff/pending. A fix for the pull-up at slow must shorten the input to inb path (the local inverter and the inb wiring) rather than raise the branch current, and it must be judged against the floor margin as well as P/N, since the two pull against each other at a fixed line delay. A tighter layout of the stage outputs, vbp and inb (shorter metal4 and metal3 runs) still removes part of the cause without moving the lock point.
+stage_ratio is met at every corner on the redrawn line (1.065, 1.479 and 0.707 at tt, slow and fast). vbp is now clamped near VDD - |Vtp| instead of reset to VDD, the branch is timed by the stage's output, and the local inverse's PMOS sets when the branch turns on, see line-vbp-clamp.md. line_delay_short_end (5.73 ns at slow) and line_power (388 uW at tt) are still missed and stay in signoff/pending.

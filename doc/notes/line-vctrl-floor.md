@@ -70,4 +70,6 @@ The pre-stage now has a floor of its own (prestage-floor.md), so t0 moves at eve
 
 ## Status
 
-Open. On the drawn line with the new tap buffers (`signoff sim signoff/lipclk.toml vcdl --corner C`, extracted vcdl) the t8 floor is 0.835, 0.863 and 0.820 V at tt, slow and fast, 0.066, 0.120 and 0.055 V under the lock point, so vctrl_lock_floor misses at tt and fast. The three attempts above aimed at this floor. At slow the line still swings fully at a t0 to t8 delay of 26.9 ns, over the 20 ns of line_delay_longest_working, while at tt and fast it stops near 13 ns. The two rows pull against each other: a floor far under the lock point leaves a long working delay, and a square-law starving current doubles the delay within about 0.3 times the lock point's overdrive.
+Open. On the line with the vbp clamp (line-vbp-clamp.md, extracted vcdl, `signoff sim signoff/lipclk.toml vcdl --corner C`) the t8 floor is 0.812, 0.860 and 0.785 V at tt, slow and fast, 0.066, 0.088 and 0.066 V under the lock point, and the delay there is 23.8, 25.1 and 23.9 ns against 20 ns. The clamp makes every pull-up start from the same vbp, so the line now keeps passing edges to a longer delay at tt and fast than the reset to VDD did (13.4 and 12.9 ns before). The floor moves in steps of the bisection (11 mV), and one step changes the delay there by about 10 ns. With M11 at 2 um the same bench gave 23.8, 14.0 and 12.9 ns, with M11 at 1.08 um 23.8, 25.1 and 23.9 ns. The rows pull against each other as before, and neither is met by the cell changes.
+
+The bench prints the longest working delay only from the working range. At the floor it pairs the third and the fourth t0 and t8 rises over 100 ns and needs both pairs to agree within 1 ns, so that a swallowed early edge can't give a delay one period off. Where no such pair exists it prints no figure, and the rows fail. It also prints line_dead_v05 (1 where one edge does not pass at 0.5 V) and line_dead_points, the number of bisection points where t8 did not swing fully.
