@@ -68,3 +68,18 @@ On the drawn line (starving NMOS at W 3, extracted by signoff) the same bench ga
 With the systematic part gone the phase error is within its limit with a margin of about 1.6 sigma. The worst period deviation moved 13 ps closer to its 200 ps limit. The bench does not split it by cause, so which tap's error grew is not known.
 
 The split by block (mismatch in one block at a time) and runs with other seeds were not made, because a 16-sample run of the whole core costs 70 to 110 CPU-minutes on this machine. A 30-instance probe of the tap buffer alone is the only per-block figure measured.
+
+## Starving PMOS pair at four times the area
+
+With the starving PMOS at 4/0.5 and its diode at 2/0.5, the tap buffers' input stages at 2.52/0.25 and 1.26/0.25, and the vbp clamp of line-vbp-clamp.md, the period bench on the extracted line (`signoff sim -j 2 signoff/lipclk.toml period --corner tt`, 16 samples) gave:
+
+| Figure | seed 1 | seed 2 |
+|---|---|---|
+| output period deviation, worst | 131.1 ps | 135.2 ps |
+| output period deviation, mean | 77.6 ps | 79.1 ps |
+| output period deviation, sigma | 34.9 ps | 33.5 ps |
+| static phase error, worst | 46.1 ps (1 of 16 over 40 ps) | 50.0 ps (3 of 16 over 40 ps) |
+| static phase error, mean | 16.9 ps | 19.8 ps |
+| static phase error, sigma | 9.7 ps | 14.0 ps |
+
+The worst period fell by about 60 ps and its sigma from 47.7 to about 34 ps, still over the 30 ps of the budget. The phase error grew and misses its 40 ps limit with both seeds. The line's M18 (0.42/2) sets the first part of every pull-up and is the smallest device on vbp, so it is the first suspect for both. No split by block was run.
