@@ -52,8 +52,8 @@ xld6 d6b vddl 0 gate_in
 
 * Threshold probe: the starving PMOS's size at 100 nA * W/L, used as the level
 * at which vbp turns the pull-up on (end of the dead time).
-xvtp vtpn vtpn vddp vddp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-itp vtpn 0 667n
+xvtp vtpn vtpn vddp vddp sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+itp vtpn 0 800n
 
 .control
 set num_threads=1
@@ -74,7 +74,11 @@ let delay_v05 = 0
 let dead_v05 = 0
 let w0 = 0
 let w8 = 0
+let x0 = 0
+let x8 = 0
 let delay_long = 0
+let delay_next = 0
+let dead_points = 0
 let vhi = 0
 let ghi = 0
 let vlo = 0
@@ -224,9 +228,21 @@ let p = (s2r + s4r + s6r + s8r + s1f + s3f + s5f + s7f)/8
 
 * Dead time of stage 4: from its branch turning on (inb rising through VDD/2) until vbp
 * has fallen to the PMOS threshold. The input-to-threshold time is printed beside it.
+* The clamp can leave vbp at or under the threshold before the branch turns on, and then
+* there is no dead time; the input-to-threshold time then ends at the branch turning on.
 let vbpon = vdd_v - vtp
-meas tran dead trig v(xline.x4.inb) val=$&vh rise=3 targ v(xline.x4.vbp) val=$&vbpon fall=3
-meas tran late trig v(xline.t3) val=$&vh fall=3 targ v(xline.x4.vbp) val=$&vbpon fall=3
+meas tran t3fall when v(xline.t3)=$&vh fall=3
+meas tran branch_on when v(xline.x4.inb)=$&vh rise=3
+meas tran vbp_start find v(xline.x4.vbp) at=$&branch_on
+if vbp_start > vbpon
+  meas tran vbp_reached when v(xline.x4.vbp)=$&vbpon fall=1 td=$&branch_on
+  let dead = vbp_reached - branch_on
+  let late = vbp_reached - t3fall
+else
+  let dead = 0
+  let late = branch_on - t3fall
+end
+let vbp_start_v = vbp_start
 
 * tap high times; odd taps start high, so their third high phase ends at the fourth fall
 meas tran h1 trig v(t1b) val=$&vh rise=3 targ v(t1b) val=$&vh fall=4
@@ -289,6 +305,7 @@ echo "kd_ns_per_v = $&kd_ns_per_v"
 echo "line_delay_ns = $&line_delay_ns"
 echo "line_power_uw = $&line_power_uw"
 echo "vtp_v = $&vtp_v"
+echo "vbp_start_v = $&vbp_start_v"
 
 * t0 at vctrl = 0 V with the 100 MHz reference, where only the pre-stage's floor moves it
 let v10 = 0.1*vdd_v
@@ -318,6 +335,7 @@ while fk < 5
     let fhi = ftry
   else
     let flo = ftry
+    let dead_points = dead_points + 1
   end
   let fk = fk + 1
 end
@@ -325,33 +343,44 @@ let vctrl_floor_v = fhi
 let vctrl_floor_margin_v = vlock - fhi
 echo "vctrl_floor_v = $&vctrl_floor_v"
 echo "vctrl_floor_margin_v = $&vctrl_floor_margin_v"
+echo "line_dead_points = $&dead_points"
 
 * Periodic t0 to t8 delay at the floor and at 0.5 V where the line still works there. Edges
 * are counted from rest, so the third t8 rise belongs to the third t0 rise even beyond one
-* period. A t8 edge missing from the window leaves no figure, which fails the rows.
+* period. A line that swallowed an early edge would pair edges one period apart, so the
+* third and fourth pairs must agree within 1 ns. A missing edge or a disagreement leaves no
+* figure, which fails the rows.
 alter vctl dc = $&fhi
-tran 10p 70n
+tran 10p 100n
 meas tran w0 when v(xline.t0)=$&vh rise=3
 meas tran w8 when v(xline.t8)=$&vh rise=3
-if w8 > w0
-  let delay_long = (w8 - w0)*1e9
+meas tran x0 when v(xline.t0)=$&vh rise=4
+meas tran x8 when v(xline.t8)=$&vh rise=4
+let delay_long = (w8 - w0)*1e9
+let delay_next = (x8 - x0)*1e9
+if (w8 > w0) & (x8 > x0) & (abs(delay_next - delay_long) < 1)
   echo "delay_floor_ns = $&delay_long"
   if fhi >= 0.5
     echo "line_delay_long_ns = $&delay_long"
   end
 else
-  echo "no third t8 edge within 70 ns at the floor"
+  echo "no consistent third and fourth t8 edges within 100 ns at the floor"
 end
 if fhi < 0.5
   alter vctl dc = 0.5
-  tran 10p 70n
+  tran 10p 100n
+  meas tran top8 max v(xline.t8) from=60n to=100n
+  meas tran bot8 min v(xline.t8) from=60n to=100n
   meas tran w0 when v(xline.t0)=$&vh rise=3
   meas tran w8 when v(xline.t8)=$&vh rise=3
-  if w8 > w0
-    let delay_long = (w8 - w0)*1e9
+  meas tran x0 when v(xline.t0)=$&vh rise=4
+  meas tran x8 when v(xline.t8)=$&vh rise=4
+  let delay_long = (w8 - w0)*1e9
+  let delay_next = (x8 - x0)*1e9
+  if (top8 > v90) & (bot8 < v10) & (w8 > w0) & (x8 > x0) & (abs(delay_next - delay_long) < 1)
     echo "line_delay_long_ns = $&delay_long"
   else
-    echo "no third t8 edge within 70 ns at vctrl = 0.5 V"
+    echo "no consistent third and fourth t8 edges within 100 ns at vctrl = 0.5 V"
   end
 end
 .endc
