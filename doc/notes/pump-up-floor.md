@@ -49,7 +49,7 @@ The model's wake sweep (`signoff sim signoff/lipclk.toml model --corner slow`) h
 | Output devices | up_floor_ua tt, slow, fast | Wake from 0.3 V at slow | pump_mismatch at fast |
 |---|---|---|---|
 | M44 alone | 0.666, 0.354, 1.068 | 3526 ns | 2.29 % |
-| M44 and M47 | 0.71 (slow), 2.13 (fast) | 2066 ns (previous line), 2086 ns (clamped line) | 5.26 % |
+| M44 and M47 | 0.76 (slow, from the model's pump deck), 2.13 (fast) | 2066 ns (previous line), 2086 ns (clamped line) | 5.26 % |
 | M44, M47 and M48 | 1.06 (slow), 3.19 (fast) | not run | 6.90 %, missed |
 
 We kept two copies. The third would meet the wake row at slow, but the cp bench reads the DC up current with UP held for 30 to 40 ns, past the floor's delay at fast (8 to 10 ns), so the floor enters pump_mismatch, and three copies took it over the 6 % limit. The floor current follows the PMOS M40's overdrive, which is about three times larger at fast than at slow, and that spread is what leaves no size that meets both rows. A floor set by a less corner-dependent reference is the next step. The wake row stays in signoff/pending at slow with these three attempts. At tt and fast the worst wake is 1425 and 655 ns.
