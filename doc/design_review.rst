@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Findings 1 to 14 come from the first review and R1 to R3 from the second. V1 to V9 come from the review of the first transistor version, and W1 to W4 from the review of its planned repairs. The status of 1 to 14 and R1 to R3 gives what the bench showed on the schematics of the first version. The status of V1 to W4 gives the figures of the second version, with vcdl drawn and extracted wherever the bench includes the line, from `signoff sim signoff/lipclk.toml BENCH --corner C` at tt, slow and fast unless another run is named.
+The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Findings 1 to 14 come from the first review and R1 to R3 from the second. V1 to V9 come from the review of the first transistor version, W1 to W4 from the review of its planned repairs, and X1 to X8 from the review of the third version. The status of 1 to 14 and R1 to R3 gives what the bench showed on the schematics of the first version. The status of V1 to W4 gives the figures of the second version, with vcdl drawn and extracted wherever the bench includes the line, from `signoff sim signoff/lipclk.toml BENCH --corner C` at tt, slow and fast unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,51 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - Long loop runs cut to five make targets outside CI; sleep at eight phases moved to the model.
      - doc/long-runs.md.
      - met: the five runs are recorded there, on commit e707692
+   * - X1
+     - The controller clocks its synchronisers, latch and clock root on the free reference through every sleep, 13.2 uA at fast against 0.09 uA for the analog core.
+     - degrades sleep current
+     - Not yet made. The whole clock is to be gated in sleep with the kit's clock-gate cell.
+     - ctrl_leakage bench with the reference running.
+     - open: planned for the next version
+   * - X2
+     - Below the line's floor neither detector input moved, so a reference gap of four periods at slow, or a wake 0.3 V under the lock point, left the line dead until por_n.
+     - blocks recovery without por_n
+     - A run-gated floor current in the pre-stage keeps t0 moving at any vctrl, so a dead t8 leaves UP set. An up floor in the pump (M40 to M47) adds 0.76 to 2.1 uA once UP has stayed set for 8 to 23 ns, and never flows at lock. lockwin reads wide at any comparison without a t8b edge, so a dead line never raises clk_ready. The controller re-arms the detector after 32 wide samples in a row, so a line that revives on the short side of its lock point relocks.
+     - vcdl bench (t0 swings at vctrl = 0 V) and cp bench (up_floor_ua) at every corner; lockwin bench's dead-line case; model bench's gap and wake records at every corner; long runs of doc/long-runs.md.
+     - LONGRUNS_STATUS
+   * - X3
+     - The period row passed on one seed only, with a per-sample sigma of 47.7 ps.
+     - blocks the release
+     - Starving PMOS pair at four times the area (4/0.5 and 2/0.5), tap buffers' input stages at 2.52/0.25 and 1.26/0.25.
+     - period bench, 16 samples at tt in CI; make long-mismatch with 64 samples.
+     - MISMATCH_STATUS
+   * - X4
+     - The static phase error rests on pump parasitics that were never estimated, and the loop at ff, 1.62 V, 85 C reads a mean of -20.8 ps.
+     - margin at low supply
+     - Not yet made. The pump is to be drawn and the skew re-centred on it, or both tails given equal time constants.
+     - cp bench at three corners and at the crossing; loop at the crossing.
+     - open, planned for the next version: pump_offset met at tt, slow and fast on the clamped line with the skew unchanged; the loop at ff, 1.62 V, 85 C gives 24.7 ps (mean -24.2 ps, make long-crossing)
+   * - X5
+     - 27.3 fF of vctrl's wiring coupled to en, so every sleep entry stepped vctrl by -16 to -34 mV.
+     - degrades relock
+     - A vssa track runs the whole row between the vctrl strap and en.
+     - extraction of the drawn line; loop bench's vctrl_step_mv at every corner.
+     - met: vctrl to en coupling 3.0 fF against 28.4 fF in the extraction; STEP_STATUS
+   * - X6
+     - The jitter estimate held one stage at its DC trip point and followed the trip-point gain.
+     - misleads the datasheet
+     - benches/jitter.sp integrates the noise of the charging current over the stage's transition and divides by that current. The method and its assumptions are stated in the deck.
+     - jitter bench at every corner.
+     - met: 2.71, 1.96 and 3.37 ps rms period jitter at tt, slow and fast on the clamped schematic cell against the 5 ps stretch row, the pull-down term dominating at every corner (doc/notes/jitter-estimate.md)
+   * - X7
+     - At slow vctrl locked 24 mV under the pump's 0.65 V compliance.
+     - margin
+     - Not yet changed. The clamped line locks at 0.948 V at slow, 22 mV under VDD - 0.65 V, and the up path held its current to 1.10 V in a cp bench at fixed vctrl (doc/notes/pump-compliance-slow.md).
+     - loop bench's vctrl_headroom_v.
+     - open: planned for the next version
+   * - X8
+     - vbp was reset to VDD each cycle, so every pull-up waited for vbp to fall by a threshold, and the branch conducted for the whole low half-period (P/N 2.11 at slow, 428 uW).
+     - blocks stage ratio and line power
+     - vbp is reset through the diode to about VDD - |Vtp|, held there by a small vctrl copy (M18), and the branch is timed by the stage's own output (M17). The local inverse is 1.08/0.15.
+     - vcdl bench (stage_ratio, dead_time, line_power, line_delay_short_end) and idle bench (idle_dependence, first_low_phase) at every corner on the extracted line.
+     - partly met: P/N 1.065, 1.479 and 0.707 and dead time 0 % at tt, slow and fast; idle dependence 4.9, 6.3 and 1.9 ps; line power 388 uW at tt against 330 uW and the short end 5.73 ns at slow against 5 ns are missed and listed in signoff/pending (doc/notes/line-vbp-clamp.md)

@@ -17,3 +17,15 @@ From `signoff sim signoff/lipclk.toml jitter --corner C` on the schematic cell (
 | fast | 1.130, 1.349 | 17.4, 39.4 | | 2.81, 4.03 | 4.92 |
 
 Each transition's jitter is sqrt(S td / 2) / I. The corners differ through the current and the stage delay at lock and through the noise density, which is larger at fast (hot, thermal noise) and smaller at slow (cold).
+
+## On the clamped cell
+
+With vbp reset to its clamp and the branch timed by the output, the pull-up runs at full strength from the start of each transition, so its current is three to seven times the pull-down's and its share of the jitter is small. From `signoff sim signoff/lipclk.toml jitter --corner C` on the schematic cell:
+
+| Corner | vctrl (V) | N, P (ns) | I down, up (uA) | noise down, up (pA/rtHz) | jitter down, up (ps) | period jitter (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.879 | 1.189, 1.302 | 18.0, 111.1 | 1.95, 2.51 | 2.65, 0.58 | 2.71 |
+| slow | 0.948 | 0.999, 1.501 | 23.2, 61.2 | 1.88, 1.70 | 1.81, 0.76 | 1.96 |
+| fast | 0.853 | 1.451, 1.049 | 18.0, 134.6 | 2.08, 7.61 | 3.11, 1.29 | 3.37 |
+
+The pull-down term sets the figure at every corner. It grows from slow to fast as sqrt(S td) / I predicts: the current is about the same at tt and fast, while the stage delay and the noise density (hot devices) are larger at fast.
