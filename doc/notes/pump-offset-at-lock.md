@@ -81,3 +81,17 @@ With the tap buffers' input stages at 2.52/0.25 and 1.26/0.25 um the line locks 
 | fast | 0.878 V | 36.2 uA | +1.7 ps | +1.0 ps |
 
 pump_offset is missed at tt, and Icp is above the budget's 30 uA at tt and fast. The detector's skew was not re-centred, because the line's lock point is still moving with the work on its pull-up. With the up floor the tt figure is +18.3 ps (doc/notes/pump-up-floor.md).
+
+## Clamped line
+
+With the clamped delay cell the extracted line locks lower, and Icp falls with it. M29 stays at 0.42/0.7, the up floor of doc/notes/pump-up-floor.md is in the pump, and the cp bench (`signoff sim signoff/lipclk.toml cp --corner C`) gave these offsets at the three points it judges:
+
+| Corner | vctrl at lock | Icp | 10 mV under lock | at lock | 10 mV over lock | DC mismatch, worst |
+|---|---|---|---|---|---|---|
+| tt | 0.879 V | 30.9 uA | -1.6 ps | +2.4 ps | +7.1 ps | +2.7% |
+| slow | 0.949 V | 19.7 uA | -1.0 ps | -0.6 ps | -0.3 ps | -0.5% |
+| fast | 0.856 V | 33.5 uA | -1.5 ps | -0.9 ps | -0.3 ps | +5.3% |
+
+pump_offset is met at every corner, the worst being +7.1 ps at tt. At tt the offset moves by about 0.43 ps/mV across the window, against 0.04 and 0.06 ps/mV at slow and fast, so the tt point above lock sets the margin. Icp at lock is above the budget's 30 uA at tt and fast, which no row judges.
+
+The skew was not re-centred. From the earlier steps of M29 (0.6 to 0.7 um of L moved the offset by about -3 ps at tt and fast and -7 ps at slow), the best trade is about 1.8 ps more skew at tt, which would bring the worst of the three corners from +7.1 ps to about 5.2 ps, with slow at about -5.2 ps. That change has not been simulated. The period bench (doc/notes/line-period-mismatch.md) shows that the loop's systematic error at tt is already within a few picoseconds of zero, and the phase error row misses on the spread between mismatch samples, which no skew can remove. Equal tail time constants on both pump sides were not tried.
