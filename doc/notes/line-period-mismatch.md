@@ -83,3 +83,20 @@ With the starving PMOS at 4/0.5 and its diode at 2/0.5, the tap buffers' input s
 | static phase error, sigma | 9.7 ps | 14.0 ps |
 
 The worst period fell by about 60 ps and its sigma from 47.7 to about 34 ps, still over the 30 ps of the budget. The phase error grew and misses its 40 ps limit with both seeds. The line's M18 (0.42/2) sets the first part of every pull-up and is the smallest device on vbp, so it is the first suspect for both. No split by block was run.
+
+## Up floor and the settling in the window
+
+With the up floor in the pump (doc/notes/pump-up-floor.md) and the detector's M29 at 0.42/0.7, the period bench on the extracted line gave the figures below (`signoff sim signoff/lipclk.toml period --corner tt -j 2 --out build/signoff/period_s1`, and the same with `--samples 16 --seed 2`). The sigmas are taken over the 16 samples' figures (`python3 benches/mismatch_summary.py`).
+
+| Figure | seed 1 | seed 2 |
+|---|---|---|
+| output period deviation, worst | 116.6 ps | 154.0 ps |
+| output period deviation, mean | 69.6 ps | 75.1 ps |
+| output period deviation, sigma | 22.9 ps | 35.1 ps |
+| static phase error, worst | 43.5 ps (1 of 16 over 40 ps) | 43.2 ps (3 of 16 over 40 ps) |
+| static phase error, mean | 17.1 ps | 20.7 ps |
+| static phase error, sigma | 9.4 ps | 11.7 ps |
+
+The figure is the largest error over the last eight comparisons of the run, and the loop is still settling in that window. `python3 benches/period_settling.py build/signoff/period_s1/spec/period` prints the signed error (fb late positive) at the window's first and last comparison. In every sample of seed 1 the first comparison sits 8.4 to 17.9 ps later than the last, 11.1 ps on average, and the error is still falling at the end by about 0.5 ps per period. The start vctrl0 of 0.852 V was set about 22 mV under the old tt lock point, and the clamped line locks at 0.879 V, so the run now starts 27 mV away. For samples that settle late this residue adds to the figure, and for samples that settle early it does not count.
+
+At the last comparison seed 1 gives a mean of -6.4 ps (fb early) and a sigma of 15.4 ps, and seed 2 a mean of -8.7 ps and a sigma of 19.8 ps, with a residue of 6.9 to 15.0 ps. The systematic part at tt is therefore a few picoseconds, close to the cp bench's +2.4 ps at the lock point with its sign turned, and the row is missed on the spread. The worst sample of seed 1 (sample 4) settles at -43.1 ps. A skew that moved every sample by +6 ps would bring it under 40 ps, but it would take the late samples' first comparisons to about 39 ps, and by the earlier steps of M29 (pump-offset-at-lock.md) it would move the pump offset at slow by about -14 ps, where pump_offset has 7 ps of room. That estimate has not been simulated. No split by block has been run. The pump's source devices and the charge their nodes give up after the switches open, which is most of each pulse's charge (pump-offset-at-lock.md), are the first suspects for the spread, and the detector's clock buffers (first stages at 0.84/0.18 and 0.42/0.15) the second.
