@@ -22,7 +22,13 @@ vddd vddd 0 {vddd}
 vddc vddc 0 {vddd}
 
 * reference: 100 MHz, 100 ps edges, 50 ohm
-vref refraw 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* the first source ends its pulses after the latest stop the firmware can make (tlate, then
+* tref_off), and the second resumes on the same 10 ns grid at the first rising edge after
+* tref_on: a pulse source that runs on under the gate sets breakpoints at every edge, and
+* held the step near 0.4 ns through the whole sleep (45 thousand of 97 thousand points)
+.param nref={int((tlate + tref_off) / 10n) + 10} tref_resume={10n * (int(tref_on / 10n) + 1)}
+vref refraw refresume pulse(0 {vdd} 0 100p 100p 4.9n 10n {nref})
+vresume refresume 0 pulse(0 {vdd} {tref_resume} 100p 100p 4.9n 10n)
 bgate refgated 0 v = v(refraw) * (1 - v(ref_stop) / {vddd})
 rref refgated ref 50
 

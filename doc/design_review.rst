@@ -204,13 +204,13 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks recovery without por_n
      - A run-gated floor current in the pre-stage keeps t0 moving at any vctrl, so a dead t8 leaves UP set. An up floor in the pump (M40 to M47) adds 0.76 to 2.1 uA once UP has stayed set for 8 to 23 ns, and never flows at lock. lockwin reads wide at any comparison without a t8b edge, so a dead line never raises clk_ready. The controller re-arms the detector after 32 wide samples in a row, so a line that revives on the short side of its lock point relocks.
      - vcdl bench (t0 swings at vctrl = 0 V) and cp bench (up_floor_ua) at every corner; lockwin bench's dead-line case; model bench's gap and wake records at every corner; long runs of doc/long-runs.md.
-     - LONGRUNS_STATUS
+     - met in part: the four recovery runs on transistors relock by themselves with no early rise of clk_ready, 166, 516, 293 and 2014 ns after the return or the wake (doc/long-runs.md); the model's gap record holds its row at every corner (worst 1010 ns at slow, CI of 541fd80) and its wake record misses 2000 ns at slow (2086 ns, signoff/pending, three attempts in doc/notes/pump-up-floor.md); the model agrees with three of the four long runs and not with long-harmonic (643 against 293 ns, signoff/pending)
    * - X3
      - The period row passed on one seed only, with a per-sample sigma of 47.7 ps.
      - blocks the release
      - Starving PMOS pair at four times the area (4/0.5 and 2/0.5), tap buffers' input stages at 2.52/0.25 and 1.26/0.25.
      - period bench, 16 samples at tt in CI; make long-mismatch with 64 samples.
-     - MISMATCH_STATUS
+     - met for the period: a per-sample sigma of 28.0 ps for the worst output period over 48 samples (seeds 1 to 3; seed 4 not run), and period_deviation met in CI at 116.6 ps worst of 16; the static phase error under mismatch missed, 43.5 ps worst of 16 in CI (signoff/pending)
    * - X4
      - The static phase error rests on pump parasitics that were never estimated, and the loop at ff, 1.62 V, 85 C reads a mean of -20.8 ps.
      - margin at low supply
@@ -222,7 +222,7 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - degrades relock
      - A vssa track runs the whole row between the vctrl strap and en.
      - extraction of the drawn line; loop bench's vctrl_step_mv at every corner.
-     - met: vctrl to en coupling 3.0 fF against 28.4 fF in the extraction; STEP_STATUS
+     - met: vctrl to en coupling 3.0 fF against 28.4 fF in the extraction; the loop bench reads -7.5, -1.3 and -13.2 mV at tt, slow and fast (CI of 541fd80, extracted line) and -9.0 mV at ff, 1.62 V, 85 C (make long-crossing), within 15 mV
    * - X6
      - The jitter estimate held one stage at its DC trip point and followed the trip-point gain.
      - misleads the datasheet

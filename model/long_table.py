@@ -23,7 +23,8 @@ RUNS = [
 # The model's time may differ from the transistors' by this share and still agree
 AGREEMENT = 0.2
 
-SUMMARY = re.compile(r"^(\w+) (\w+): (.+)$")
+# "BENCH CORNER: ..." or, for a run with --at values, "BENCH CORNER NAME=VALUE ...: ..."
+SUMMARY = re.compile(r"^(\w+) (\w+)((?: [a-z_]+=[^ :]+)*): (.+)$")
 
 
 class TableError(Exception):
@@ -33,7 +34,8 @@ class TableError(Exception):
 def transistor_figures(text, bench, corner):
     """relocked, relock_ns (None without a relock) and early_rises from a long run's log.
 
-    The log is signoff's output, whose summary line reads "BENCH CORNER: name=value, ...".
+    The log is signoff's output, whose summary line reads "BENCH CORNER: name=value, ...",
+    with the run's --at values after the corner where it has any.
     """
     found = None
     for line in text.splitlines():
@@ -43,7 +45,7 @@ def transistor_figures(text, bench, corner):
         if found is not None:
             raise TableError(f"two summary lines for {bench} at {corner}")
         found = {}
-        for item in match.group(3).split(", "):
+        for item in match.group(4).split(", "):
             name, equals, value = item.partition("=")
             if not equals or not re.fullmatch(r"[a-z][a-z0-9_]*", name):
                 raise TableError(f"garbled figure {item!r}")

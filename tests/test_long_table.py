@@ -16,6 +16,18 @@ def test_transistor_figures_known_answer():
     assert long_table.transistor_figures(LOG, "gap", "slow") == (True, 412.5, 0)
 
 
+def test_transistor_figures_after_the_runs_at_values():
+    text = ("gap slow tend=3500n: cold_lock_ns=592.95, missing_edges=4, relocked=1, relock_ns=165.96, "
+            "early_rises=0, ready_at_end=1\n"
+            "row gap_relock, met on the schematic: 1 (at least 1) at slow tend=3500n\n")
+    assert long_table.transistor_figures(text, "gap", "slow") == (True, 165.96, 0)
+    text = "wake slow tend=27500n vheld=0.3: relocked=1, relock_ns=2013.7, early_rises=0\n"
+    assert long_table.transistor_figures(text, "wake", "slow") == (True, 2013.7, 0)
+    assert long_table.transistor_figures(text.replace("slow", "fast"), "wake", "fast") == (True, 2013.7, 0)
+    with pytest.raises(long_table.TableError):
+        long_table.transistor_figures(text, "wake", "fast")
+
+
 def test_transistor_figures_without_a_relock_have_no_time():
     text = "wake fast: cold_lock_ns=302.1, relocked=0, early_rises=2\n"
     assert long_table.transistor_figures(text, "wake", "fast") == (False, None, 2)

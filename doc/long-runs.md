@@ -1,41 +1,52 @@
 # Long loop runs
 
-These five runs of the whole loop are too long for CI, so each is a make target. They were run on commit e707692 with `make long-NAME` (`make -k long` runs all five). Every run simulates the extracted vcdl with the schematics of the other blocks and the controller RTL through d_cosim. A target exits non-zero when a row of its run is missed, and its log is build/long/NAME.log. Each run took 14 to 24 CPU minutes on one core.
+These runs of the whole loop are too long for CI, so each is a make target (`make -k long` runs them all). A target exits non-zero when a row of its run is missed, and its log is build/long/NAME.log. Every run simulates the extracted vcdl with the schematics of the other blocks and the controller RTL through d_cosim. The runs below were made on the clamped line, the pump with its up floor, the lock window's dead-line flag and the controller's re-arm (commit 541fd80 and the same circuits on fcb21f3), one core each.
 
-| Run | Corner | What it does | clk_ready | Relock |
-|---|---|---|---|---|
-| long-crossing | ff, 1.62 V, 85 C, passives low | the loop bench as in CI | rose 373 ns after por_n and 134 ns after wake | yes |
-| long-gap4 | slow | four reference edges removed while locked | fell 56 ns after the reference returned, never rose again | no, the line stayed dead |
-| long-gap50 | slow | fifty edges removed, then a 50 ns por_n pulse 200 ns after the return | fell 56 ns after the return, rose 568 ns after por_n | after por_n only |
-| long-refstop | fast | the reference stopped on the first falling edge after sleep | rose 302 ns after por_n and 133 ns after wake | yes |
-| long-harmonic | fast | vctrl pulled 0.3 V under its lock point during the sleep | rose 302 ns after por_n, stayed low after wake | no, the line stayed dead |
+## Recovery without por_n
+
+The pre-stage's floor keeps t0 moving at any vctrl, so a dead t8 leaves UP set and the pump lifts vctrl back to the line's floor, with the up floor doing the work where the tracking current has died. The lock window reads a comparison with no t8b edge as wide, so clk_ready never rises on a dead line, and the controller re-arms the detector after 32 wide samples in a row.
+
+| Run | Corner | What it does | vctrl at the return or wake | clk_ready | Time to clk_ready | CPU |
+|---|---|---|---|---|---|---|
+| long-gap4 | slow | four reference edges removed while locked, run to 3500 ns | 0.772 V (lock 0.947 V), least 0.762 V | fell 56 ns after the return, rose again, no early rise | 166 ns after the return | 58 min |
+| long-gap50-relock | slow | fifty edges removed, no por_n, run to 4000 ns | 0.603 V, least 0.602 V | fell 56 ns after the return, rose again, no early rise | 516 ns after the return | 58 min |
+| long-harmonic | fast | vctrl pulled 0.3 V down during the sleep, run to 24500 ns | 0.567 V (lock 0.852 V) | no early rise | 293 ns after the wake | 88 min |
+| long-wake-low | slow | vctrl held at 0.3 V through 1 kohm from 3 us into the sleep until the wake, after a completed preset, run to 27500 ns | 0.300 V held, least 0.299 V (lock 0.948 V) | no early rise | 2014 ns after the wake | 102 min |
+
+Each run ended locked, with vctrl back at its lock point and the static phase error at the end of the run 10.7 ps (long-gap4), 10.8 ps (long-gap50-relock), 4.4 ps (long-harmonic) and 10.9 ps (long-wake-low). long-wake-low misses the model's 2000 ns bound on transistors too (2014 ns): the up floor of 0.76 uA at slow lifts vctrl from 0.3 V to the line's floor in most of that time, see doc/notes/pump-up-floor.md. Before the pre-stage floor, the up floor and the dead-line flag, long-gap4 and long-harmonic left the line dead until por_n.
+
+## Beside the model
+
+`make model-long` replays each run in the model (`model/run_model.py --case NAME`) on the model bench's parameters at the run's corner, and model/long_table.py puts the two side by side. The model must give the same outcome and a time within 20 %.
+
+Output of `make model-long` (transistor figures from the logs above, model figures from model/run_model.py on the model bench's parameters of commit 541fd80's circuits at slow and fast):
+
+| Run | Corner | What | Transistors | Model | Agree |
+|---|---|---|---|---|---|
+| long-gap4 | slow | 4 reference edges removed | 166 ns | 158 ns | yes |
+| long-gap50-relock | slow | 50 reference edges removed | 516 ns | 568 ns | yes |
+| long-harmonic | fast | vctrl pulled 0.3 V down in the sleep | 293 ns | 643 ns | no |
+| long-wake-low | slow | vctrl held at 0.3 V in the sleep | 2014 ns | 2084 ns | yes |
+
+Every run has the same outcome in both (relock, no early rise). long-harmonic misses the 20 % agreement, so the target exits non-zero and the miss is listed in signoff/pending (model_long_agreement). Cause, read from the edges of both runs: the model wakes at 0.585 V (the transistors at 0.567 V) and lifts vctrl at up to 11 mV/ns past its line floor of 0.791 V, so its first t8 edges after the revival left t0 18.3 and 15.8 ns earlier, while vctrl was near the floor. Three reference cycles later vctrl is at 1.16 V and the next t8 edge follows its own cycle's t0 edge by 4.2 ns: the detector has slipped to the t8 edge of the same cycle, so up leads at every comparison and vctrl runs to 1.95 V until the controller re-arms the detector after 32 wide samples, 390 ns after the wake; the model then locks and clk_ready rises at 643 ns. On transistors the line's t8 first fell at 109 ns with vctrl at 0.756 V, under the floor that the static line bench reads, and the first rising t8 edge (128.0 ns) came 9 ns after its t0 edge, so the detector paired correctly, vctrl overshot to 0.957 V and came back. The model is the slower side by one re-arm, and the slip it shows is one the re-arm covers; its line below the static floor is the part that differs.
 
 ## Crossing
 
-`make long-crossing` runs the loop bench at ff, 1.62 V and 85 C. The loop locked and relocked, and every row of the loop bench was met. The static phase error was 21.8 ps with a mean of -20.8 ps, so the systematic part grows at low supply, as the cp bench's equal-edge offset does at the same crossing (26.8 ps, doc/crossings.md). Before the detector's skew (doc/notes/pump-offset-at-lock.md) the same run gave 45.2 ps. The other figures were cold lock 372.9 ns, relock 133.6 ns, output 399.87 MHz, vctrl at lock 0.821 V, sleep current 0.059 uA with the reference running and a vctrl step of -28.1 mV at sleep entry.
+`make long-crossing` runs the loop bench at ff, 1.62 V and 85 C with the passives low. The loop locked 402.8 ns after por_n and relocked 143.6 ns after wake, at 399.85 MHz with vctrl at 0.828 V (0.142 V of headroom). The static phase error was 24.7 ps with a mean of -24.2 ps, so the systematic part at low supply still misses the 20 ps aim of the next version. Active power was 0.69 mW, the sleep current 0.069 uA with the reference running, and the vctrl step at sleep entry -9.0 mV, where it was -28.1 mV before the vssa shield between vctrl and en. The run took 28 CPU minutes.
 
-## Reference gaps
+## Runs not repeated
 
-`make long-gap4` removes four rising edges of the reference at 1007.5 ns, after the cold lock at slow (572.9 ns). DN stays set through the gap, and vctrl fell from 0.947 V to 0.770 V by the time the reference returned and on to 0.573 V. That is below the lowest vctrl at which t0 still swings (about 0.79 V at slow, doc/notes/line-vctrl-floor.md), so neither detector input moved again. clk_ready fell 56 ns after the return and did not rise again, which is the right behaviour for a dead line, but the loop did not relock by itself. The drop of 177 mV for four periods is about 44 mV a missing period, against the 30 mV of the architecture's budget. The doubled pump current, which halved the pump's time offset, doubled this drop. This case stays in signoff/pending as reference_gap.
+`make long-gap50` (fifty missing edges followed by a por_n pulse, the reset's run) and `make long-refstop` (the reference stopped right after sleep) were not run on this version. Their last figures, on the line before the vbp clamp, were a relock 568 ns after por_n and a relock 133.1 ns after wake with 0.083 uA of supply current with the reference stopped.
 
-`make long-gap50` removes fifty edges and pulses por_n low for 50 ns, 200 ns after the reference returns. vctrl was at 0.601 V at the return and at least 0.568 V. clk_ready fell 56 ns after the return and did not rise falsely. por_n gave a preset, and clk_ready rose 568 ns after por_n, with vctrl back at 0.947 V and a phase error of 11.7 ps at the end of the run.
+## Mismatch
 
-## Stopped reference and harmonic wake
+`make long-mismatch` runs the period bench at tt with 16 mismatch samples for each of four seeds. On this version seeds 1, 2 and 3 were run (`signoff sim signoff/lipclk.toml period --corner tt --samples 16 --seed N`, seed 1 being the bench's default) and seed 4 was not, for lack of time, so the record has 48 samples. benches/mismatch_summary.py gives:
 
-`make long-refstop` stops the reference right after sleep rises. The loop relocked 133.1 ns after wake, as in CI, and the supply current with the reference stopped was 0.083 uA. The row for the sleep current with the reference running is not measured in this run, since the reference never runs in the sleep.
-
-`make long-harmonic` pulls 2.6 pA of extra leakage out of vctrl for 10 us of the sleep, so vctrl wakes 0.3 V under its lock point (0.531 V against 0.845 V). The line then passed no edge to t0 or t8 in the 798 ns after wake, although line_in toggled, so the loop could not lock to a harmonic either. clk_ready stayed low to the end of the run, and the post-processing stopped with "clk_ready did not rise in the 798 ns after wake", so that run gives no loop figures. Only por_n recovers the macro from there. The net leakage on the held vctrl is a few femtoamperes at tt and slow and 17 pA upward at fast (cp bench), so a droop this deep needs a leak far larger than the design has.
-
-## Recovery runs without por_n
-
-The pre-stage's floor keeps t0 moving at any vctrl, so the gap and wake runs now look for a relock by itself. They were not run on this commit, since each takes 15 to 25 CPU minutes, and the figures above are from the runs before the floor.
-
-| Target | Corner | What it does | Prints |
+| Seed | Samples | Period deviation worst, mean, sigma (ps) | Phase error worst, mean, sigma (ps) |
 |---|---|---|---|
-| long-gap4 | slow | four edges removed at 1007.5 ns, run to 3500 ns | relocked, relock_ns from the return, early_rises |
-| long-gap50-relock | slow | fifty edges removed, no por_n, run to 4000 ns | the same |
-| long-gap50 | slow | fifty edges removed, then the por_n pulse, as above | relocked after por_n, repor_lock_ns, early_rises |
-| long-harmonic | fast | the wake bench with vctrl pulled 0.3 V down in the sleep, run to 24500 ns | relocked, relock_ns from the wake, early_rises |
-| long-wake-low | slow | the wake bench with vctrl held at 0.3 V through 1 kohm from 3 us into the sleep until the wake, after a completed preset, run to 27500 ns | the same |
+| 1 | 16 | 116.6, 69.6, 22.9 | 43.5, 17.1, 9.4 |
+| 2 | 16 | 154.0, 75.1, 35.1 | 43.2, 20.7, 11.7 |
+| 3 | 16 | 131.9, 73.9, 26.0 | 37.8, 17.0, 9.0 |
+| all | 48 | 154.0, 72.9, 28.0 | 43.5, 18.2, 10.0 |
 
-`make model-long` then puts each run beside its replay in the model (doc/model.md). The model at tt predicts trouble in these runs, see notes/model-recovery-sweeps.md: an early clk_ready after a wake below the line's floor and, at some phases, a loop that runs to VDD after the line revives.
+The per-sample sigma of the worst output period is 28.0 ps over the 48 samples, under the 30 ps that the 200 ps row needs for a draw of 16 to pass with margin, and every sample met the 200 ps limit. The static phase error missed 40 ps in 4 of 48 samples. Its systematic part is small (a mean of -6.4 ps at the last comparison of the window with seed 1), and the miss comes from the spread between samples, see doc/notes/line-period-mismatch.md.
