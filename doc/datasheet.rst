@@ -87,27 +87,57 @@ At wake the same sequence runs without a preset, because the preset follows powe
      - 5.0 ns
    * - por_n rise to clk_ready (cold lock)
      - 
-     - 362.5 ns
+     - 372.5 ns
    * - sleep rise to the last output cleared, routed controller at slow
      - none
-     - 1.16 ns
+     - 1.08 ns
    * - sleep fall to run and pump_en
      - third rising edge
      - 24.6 ns
    * - sleep fall to clk_ready after a 20 us sleep (relock)
      - 
-     - 133.2 ns
+     - 143.2 ns
 
-The edge timings come from the ctrl_cosim bench (controller RTL through d_cosim with kit buffers at its pins, transistor pins, CI run of 606cdd1) and the sleep clear from the flow bench. The cold lock and relock come from the loop bench.
+The edge timings come from the ctrl_cosim bench (controller RTL through d_cosim with kit buffers at its pins, transistor pins, CI run of 541fd80) and the sleep clear from the flow bench. The cold lock and relock come from the loop bench.
 
-Once locked, four consecutive wide samples (a phase error outside the lock window of about 140 ps leading and 185 ps lagging, or a harmonic lock) drop clk_ready, and eight quiet ones raise it again.
+Once locked, four consecutive wide samples (a phase error outside the lock window of about 150 ps leading and 145 ps lagging at tt, or a harmonic lock) drop clk_ready, and eight quiet ones raise it again.
 
-If the reference stops while sleep is low, DN stays set through the gap and pulls Vctrl down, and a gap of more than one period at tt can leave the line below the lowest Vctrl at which it passes edges. clk_ready then falls within about 55 ns of the reference's return and never rises falsely, and the host must pulse por_n, which restarts the macro with a preset and a cold lock. The architecture asks for a relock by itself after gaps of up to four periods, which is not met (see Open items).
+Recovery after a gap or a low wake
+----------------------------------
+
+If the reference stops while sleep is low, DN stays set through the gap and pulls Vctrl down, and a long gap can take the line below the lowest Vctrl at which it passes edges. The loop comes back by itself, without por_n. The input stage has a run-gated floor current, so t0 moves at every Vctrl down to 0 V, and with t8 dead each t0 edge sets UP. Once UP has stayed set for 8 to 23 ns (fast to slow) the pump adds an up floor of 0.7 to 2.1 uA that never flows at lock, so the pump lifts Vctrl back even where its tracking current has died. The lock window reads a comparison without a t8 edge as wide, so clk_ready falls within about 56 ns of the reference's return and never rises on a dead line. After 32 wide samples in a row the controller re-arms the detector, so a line that revives on the wrong edge pairing relocks as well. The same holds after a wake from a Vctrl that leaked or was pulled far from its lock point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 22 16
+
+   * - Event
+     - Corner
+     - Vctrl at the return or wake
+     - Reference's return or wake to clk_ready
+   * - 4 reference edges removed
+     - slow
+     - 0.772 V
+     - 166 ns
+   * - 50 reference edges removed
+     - slow
+     - 0.603 V
+     - 516 ns
+   * - Vctrl pulled 0.3 V down in the sleep
+     - fast
+     - 0.567 V
+     - 293 ns
+   * - Vctrl held at 0.3 V through the sleep
+     - slow
+     - 0.300 V
+     - 2014 ns
+
+These are the long runs of doc/long-runs.md (whole loop on transistors with the extracted line, commit 541fd80). clk_ready never rose before the loop was at lock in any of them. The model bench sweeps the same recovery in the real-number model (CI run of 541fd80): over gaps of 1 to 1000 periods at eight phases the worst time from the reference's return to clk_ready is 759.7, 1010.1 and 979.6 ns at tt, slow and fast, and over wakes from Vctrl held at 0.3 V to VDD in 50 mV steps it is 1425.3, 2085.7 and 655.2 ns, with no early rise of clk_ready. The system should allow about 2.1 us for a relock after a wake from a Vctrl near 0 V at slow.
 
 Results
 -------
 
-Every figure in this table comes from the CI run of commit 606cdd1 (`bash .ci/run` on a clean clone, which runs `make test`). The bench that made it is named in the last column, with whether it simulates transistors, the schematic or the model. vcdl is simulated as drawn and extracted wherever a bench includes it, and the other blocks from their schematics. The model takes its parameters from block benches on the same netlists at the same corner.
+Every figure in this table comes from the CI run of commit 541fd80, except the jitter estimate, which the jitter bench gave in the same run on the schematic stage (`bash .ci/run` on a clean clone, which runs `make test`). The bench that made it is named in the last column, with whether it simulates transistors, the schematic or the model. vcdl is simulated as drawn and extracted wherever a bench includes it, and the other blocks from their schematics. The model takes its parameters from block benches on the same netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -121,57 +151,57 @@ Every figure in this table comes from the CI run of commit 606cdd1 (`bash .ci/ru
      - Bench and source
    * - Output frequency after cold lock
      - 399 to 401 MHz
-     - 399.89 MHz
-     - 400.06 MHz
-     - 399.91 MHz
+     - 399.86 MHz
+     - 399.87 MHz
+     - 400.01 MHz
      - loop, transistors, extracted line
    * - Cold lock, por_n to clk_ready
      - at most 800 ns
-     - 362.5 ns
-     - 573.0 ns
-     - 302.3 ns
+     - 372.5 ns
+     - 593.0 ns
+     - 322.3 ns
      - loop, transistors, extracted line
    * - Relock after a 20 us sleep, wake to clk_ready
      - at most 300 ns
-     - 133.2 ns
-     - 133.7 ns
-     - 133.1 ns
+     - 143.2 ns
+     - 143.7 ns
+     - 143.1 ns
      - loop, transistors, extracted line
    * - Static phase error, reference to last tap at the detector
      - at most 40 ps
-     - 1.1 ps
-     - 11.9 ps
-     - 4.1 ps
+     - 4.2 ps
+     - 10.8 ps
+     - 4.0 ps
      - loop, transistors, extracted line
    * - Static phase error, worst of 16 mismatch samples (sigma)
      - at most 40 ps
-     - 26.2 ps (8.3 ps)
+     - 43.5 ps (9.4 ps)
      - 
      - 
      - period, transistors, extracted line
    * - Output period against 2.5 ns, worst of 16 mismatch samples (sigma)
      - at most 200 ps
-     - 194.3 ps (47.7 ps)
+     - 116.6 ps (22.9 ps)
      - 
      - 
      - period, transistors, extracted line
    * - Worst output period against 2.5 ns, nominal devices
      - 
-     - 31 ps
-     - 11 ps
-     - 27 ps
+     - 32 ps
+     - 37 ps
+     - 46 ps
      - loop, transistors, extracted line
    * - Vctrl at lock
      - 0.50 V to VDD - 0.65 V
-     - 0.871 V
-     - 0.946 V
-     - 0.845 V
+     - 0.879 V
+     - 0.948 V
+     - 0.851 V
      - loop, transistors, extracted line
    * - Active power, vdda of the core
      - at most 1.2 mW at tt (stretch 0.8 mW)
-     - 0.84 mW
-     - 0.66 mW
-     - 1.15 mW
+     - 0.83 mW
+     - 0.60 mW
+     - 1.25 mW
      - loop, transistors, extracted line
    * - Clock buffer with 100 fF, vddd
      - printed beside it
@@ -181,56 +211,56 @@ Every figure in this table comes from the CI run of commit 606cdd1 (`bash .ci/ru
      - loop, transistors
    * - Controller, locked
      - added to the core's
-     - 0.11 mW
+     - 0.14 mW
      - 
      - 
      - flow, OpenSTA on the routed netlist
-   * - rms period jitter, estimate from .noise of one stage
+   * - rms period jitter, estimate from the charging current's noise over each transition
      - stretch, at most 5 ps
-     - 2.4 ps
-     - 0.57 ps
-     - 12.3 ps
+     - 2.71 ps
+     - 1.96 ps
+     - 3.37 ps
      - jitter, schematic stage
    * - Vctrl step at sleep entry and its return after wake
      - 
-     - -26.5, +21.9 mV
-     - -16.6, +13.6 mV
-     - -34.4, +29.2 mV
+     - -7.5, +2.8 mV
+     - -1.3, -1.5 mV
+     - -13.2, +6.0 mV
      - loop, transistors, extracted line
    * - Cold lock, real-number model
      - at most 800 ns, within 15% of the transistors at tt
-     - 362.3 ns
-     - 622.7 ns
-     - 302.2 ns
+     - 382.3 ns
+     - 632.7 ns
+     - 332.2 ns
      - model, parameters from the extracted line and schematics
    * - Worst relock over 1000 sleeps of 20 us at eight phases
      - at most 300 ns
-     - 135.3 ns
-     - 135.7 ns
-     - 135.2 ns
+     - 145.3 ns
+     - 145.7 ns
+     - 145.2 ns
      - model
    * - Relock after a 10 ms sleep, reference stopped
      - 
-     - 135.3 ns
-     - 135.7 ns
-     - 195.2 ns
+     - 145.3 ns
+     - 145.7 ns
+     - 225.2 ns
      - model
    * - Loop gain Kd Icp / C per reference cycle
      - 0.05 to 1
+     - 0.39
+     - 0.19
      - 0.46
-     - 0.20
-     - 0.57
      - model
    * - Controller slack, setup and hold, 5% derate
      - at least 0
-     - 0.351 ns (ss Liberty)
+     - 0.064 ns (ss Liberty)
      - 
-     - 0.122 ns (ff Liberty)
+     - 0.101 ns (ff Liberty)
      - flow, OpenSTA on the routed netlist
    * - Controller, sleep to the last cleared output
      - at most 2 ns
      - 
-     - 1.16 ns (ss Liberty)
+     - 1.08 ns (ss Liberty)
      - 
      - flow, OpenSTA on the routed netlist
    * - Controller, detailed route violations
@@ -252,7 +282,9 @@ Every figure in this table comes from the CI run of commit 606cdd1 (`bash .ci/ru
      - 
      - ctrl_reset, controller RTL in Icarus
 
-The model's cold lock at tt is 362.3 ns against 362.5 ns on the transistors, a ratio of 0.9995 (model_agreement, limit 0.85 to 1.15). At slow the model is 9% long. The two mismatch figures come from the one fixed seed that CI runs, with mismatch in every block. Other seeds and the split by block were not run (doc/notes/line-period-mismatch.md). At tt the core's 0.84 mW and the controller's 0.11 mW add up to 0.95 mW, and the clock buffer's 0.19 mW brings the macro to 1.14 mW.
+The model's cold lock at tt is 382.3 ns against 372.5 ns on the transistors, a ratio of 1.026 (model_agreement, limit 0.85 to 1.15). At slow the model is 7% long. The two mismatch figures come from the one fixed seed that CI runs, with mismatch in every block. Two more seeds run by hand give 43.2 and 37.8 ps of phase error and 154.0 and 131.9 ps of period deviation, and over the 48 samples the per-sample sigma of the worst output period is 28.0 ps (doc/long-runs.md). At tt the core's 0.83 mW and the controller's 0.14 mW add up to 0.97 mW, and the clock buffer's 0.19 mW brings the macro to 1.16 mW.
+
+The jitter bench integrates the noise of the stage's charging current over its transition and divides by that current, for the pull-up and the pull-down in turn (method and assumptions in benches/jitter.sp). The pull-down term dominates at every corner.
 
 Power-down current
 ------------------
@@ -269,24 +301,24 @@ In sleep the analog core draws leakage only. The line's bias branches are off, t
      - fast
      - Source
    * - Analog core, vdda, reference running (limit 2 uA at fast)
-     - 0.0032 uA
-     - 0.0031 uA
-     - 0.093 uA
+     - 0.0054 uA
+     - 0.0052 uA
+     - 0.107 uA
      - loop bench, extracted line
    * - Analog core, vdda, reference stopped
-     - 0.0010 uA
-     - 0.0007 uA
-     - 0.083 uA
+     - 0.0012 uA
+     - 0.0009 uA
+     - 0.095 uA
      - loop bench, extracted line
    * - Analog blocks one by one, summed, reference running
      - 
      - 
-     - 0.077 uA
+     - 0.088 uA
      - sleep bench, extracted line and schematics
    * - Controller leakage, vddd, reference stopped
      - 
      - 
-     - 0.0102 uA
+     - 0.0131 uA
      - ctrl_leakage bench, kit cells
    * - Controller, vddd, reference running
      - 
@@ -294,12 +326,12 @@ In sleep the analog core draws leakage only. The line's bias branches are off, t
      - 13.2 uA
      - ctrl_leakage bench, kit cells
 
-The controller figures come from the synthesis netlist on the kit's cell netlists, which carry no junction areas, with one clkbuf_4 standing in for the routed clock tree (doc/notes/ctrl-sleep-current.md). OpenSTA's power report on the routed netlist gives 41.8 uW for the controller in sleep at tt with the reference running.
+The controller figures come from the synthesis netlist on the kit's cell netlists, which carry no junction areas, with one clkbuf_4 standing in for the routed clock tree (doc/notes/ctrl-sleep-current.md). OpenSTA's power report on the routed netlist gives 42.1 uW for the controller in sleep at tt with the reference running.
 
 Curves
 ------
 
-doc/plots.py draws the three plots below from the folders of a whole sign-off run (`make datasheet-plots RUN=build/signoff/lipclk/spec LABEL=...` after `make test`), and each plot names that run in its title. These were drawn from the CI run of commit 606cdd1.
+doc/plots.py draws the three plots below from the folders of a whole sign-off run (`make datasheet-plots RUN=build/signoff/lipclk/spec LABEL=...` after `make test`), and each plot names that run in its title. These were drawn from the CI run of commit 541fd80.
 
 .. figure:: datasheet_line_delay.png
 
@@ -311,7 +343,7 @@ doc/plots.py draws the three plots below from the folders of a whole sign-off ru
 
 .. figure:: datasheet_model.png
 
-   The model's long record at tt (relock after each of a thousand 20 us sleeps, coloured by the eighth of the reference period at which sleep rose) and its relock against sleep time at the three corners, with the reference stopped during the sleep. At fast the held vctrl drifts upward by 102 mV in 10 ms, which lengthens the relock.
+   The model's long record at tt (relock after each of a thousand 20 us sleeps, coloured by the eighth of the reference period at which sleep rose) and its relock against sleep time at the three corners, with the reference stopped during the sleep. At fast the held vctrl drifts upward by 220 mV in 10 ms, which lengthens the relock.
 
 .. figure:: vcdl_layout.png
 
@@ -322,8 +354,10 @@ Open items
 
 signoff/pending lists every row that is not met, with its best figure. The ones that matter when integrating the macro are these:
 
-- The drawn line's pull-up is slower than the schematic's, so the pull-up over pull-down ratio is 1.62 at tt and 2.11 at slow against 1.5, and the line at vctrl = VDD is 5.94 ns at slow against 5 ns. The output periods are one pull-up plus one pull-down each, so this moves the output duty cycle, not the frequency, and the cold lock still starts from the short-delay side at every corner.
-- The line's own power is 428 uW at tt against its 330 uW budget, mostly the 759 fF of drawn wiring. The whole core stays inside the 1.2 mW limit, but not inside the 0.8 mW stretch row.
-- The lock point sits 0.098 V (tt) and 0.088 V (fast) above the lowest vctrl at which the line passes edges, against 0.1 V. Together with a pump current doubled for a smaller static phase error, this is why a gap of more than one period in the reference can leave the line dead. The macro then needs por_n.
-- The net leakage onto the held vctrl is upward at fast (9 to 32 pA), where drift matters, but femtoamperes of either sign at tt and slow.
-- The rms period jitter estimated from .noise is 12.2 ps at fast against the 5 ps stretch row.
+- The line at vctrl = VDD is 5.73 ns at slow against 5 ns (3.86 ns at tt). The cold lock still starts from the short-delay side at every corner.
+- The line's own power is 388 uW at tt against its 330 uW budget, mostly the tap buffers' input stages and 1017 fF of drawn wiring. The whole core stays inside the 1.2 mW limit, and at 0.83 mW just outside the 0.8 mW stretch row.
+- The lock point sits 0.066 V (tt and fast) and 0.088 V (slow) above the lowest vctrl at which t8 swings fully, against 0.1 V, and at that floor the line still works to a t0 to t8 delay of 23.8 to 25.1 ns against two periods. A line that revives from below its floor is guarded by the lock window, which reads a harmonic lock as wide, and by the controller's re-arm.
+- The static phase error under mismatch is 43.5 ps worst of 16 samples at tt against 40 ps.
+- A wake from vctrl near 0.3 V at slow takes about 2.1 us to clk_ready against the model's 2 us bound.
+- The net leakage onto the held vctrl is upward at fast, where drift matters, and is not measured at slow, where ngspice finds no operating point with a small enough gmin.
+- The controller draws 13.2 uA at fast in sleep with the reference running, because its synchronisers stay clocked.

@@ -238,6 +238,6 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
    * - X8
      - vbp was reset to VDD each cycle, so every pull-up waited for vbp to fall by a threshold, and the branch conducted for the whole low half-period (P/N 2.11 at slow, 428 uW).
      - blocks stage ratio and line power
-     - vbp is reset through the diode to about VDD - |Vtp|, held there by a small vctrl copy (M18), and the branch is timed by the stage's own output (M17). The local inverse is 1.08/0.15.
+     - vbp is reset through the diode to about VDD - \|Vtp\|, held there by a small vctrl copy (M18), and the branch is timed by the stage's own output (M17). The local inverse is 1.08/0.15.
      - vcdl bench (stage_ratio, dead_time, line_power, line_delay_short_end) and idle bench (idle_dependence, first_low_phase) at every corner on the extracted line.
      - partly met: P/N 1.065, 1.479 and 0.707 and dead time 0 % at tt, slow and fast; idle dependence 4.9, 6.3 and 1.9 ps; line power 388 uW at tt against 330 uW and the short end 5.73 ns at slow against 5 ns are missed and listed in signoff/pending (doc/notes/line-vbp-clamp.md)
