@@ -139,7 +139,7 @@ foreach pts $p0 $p1 $p2
   alter vhold dc = $pts
 
   * up alone: fb never rises
-  alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
+  alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 1 ]
   alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]
   tran 50p 40n
   meas tran iu avg i(vhold) from=30n to=40n
@@ -166,7 +166,7 @@ end
 * The reference starts late so that the floor's bias has settled since en rose.
 * A failed meas keeps the value it had, so a missing UP or floor leaves the delay at 1e9 ns.
 alter vhold dc = 0.3
-alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
+alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 1 ]
 alter @vref[pulse] = [ 0 $vsup 50n 100p 100p 4.9n 10n ]
 tran 50p 200n
 let tup = -1
@@ -187,8 +187,9 @@ set floorua = "$&floorua"
 set floorns = "$&floorns"
 
 * bias power: en high, no detector edges, at lock
-alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
-alter @vref[pulse] = [ 0 0 2n 100p 100p 4.9n 10n ]
+* a flat pulse source still sets a breakpoint at every corner of every period, so it gets one period
+alter @vfb[pulse] = [ 0 0 2n 100p 100p 4.9n 1 ]
+alter @vref[pulse] = [ 0 0 2n 100p 100p 4.9n 1 ]
 alter vhold dc = $vlock
 tran 50p 40n
 meas tran isup avg i(vcp) from=30n to=40n

@@ -282,7 +282,7 @@ Every figure in this table comes from the CI run of commit 541fd80, except the j
      - 
      - ctrl_reset, controller RTL in Icarus
 
-The model's cold lock at tt is 382.3 ns against 372.5 ns on the transistors, a ratio of 1.026 (model_agreement, limit 0.85 to 1.15). At slow the model is 7% long. The two mismatch figures come from the one fixed seed that CI runs, with mismatch in every block. Two more seeds run by hand give 43.2 and 37.8 ps of phase error and 154.0 and 131.9 ps of period deviation, and over the 48 samples the per-sample sigma of the worst output period is 28.0 ps (doc/long-runs.md). At tt the core's 0.83 mW and the controller's 0.14 mW add up to 0.97 mW, and the clock buffer's 0.19 mW brings the macro to 1.16 mW.
+The model's cold lock at tt is 382.3 ns against 372.5 ns on the transistors, a ratio of 1.026 (model_agreement, limit 0.85 to 1.15). At slow the model is 7% long. The two mismatch figures come from the one fixed seed that CI runs, with mismatch in every block. Three more seeds run by hand give 43.2, 37.8 and 38.8 ps of phase error and 154.0, 131.9 and 150.5 ps of period deviation, and over the 64 samples the per-sample sigma of the worst output period is 30.3 ps (doc/long-runs.md). At tt the core's 0.83 mW and the controller's 0.14 mW add up to 0.97 mW, and the clock buffer's 0.19 mW brings the macro to 1.16 mW.
 
 The jitter bench integrates the noise of the stage's charging current over its transition and divides by that current, for the pull-up and the pull-down in turn (method and assumptions in benches/jitter.sp). The pull-down term dominates at every corner.
 

@@ -210,7 +210,7 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks the release
      - Starving PMOS pair at four times the area (4/0.5 and 2/0.5), tap buffers' input stages at 2.52/0.25 and 1.26/0.25.
      - period bench, 16 samples at tt in CI; make long-mismatch with 64 samples.
-     - met for the period: a per-sample sigma of 28.0 ps for the worst output period over 48 samples (seeds 1 to 3; seed 4 not run), and period_deviation met in CI at 116.6 ps worst of 16; the static phase error under mismatch missed, 43.5 ps worst of 16 in CI (signoff/pending)
+     - partly met: period_deviation met in CI at 116.6 ps worst of 16, and every one of 64 samples under 200 ps (worst 154.0 ps, make long-mismatch); the per-sample sigma of the worst output period is 30.3 ps against 30 ps, and the static phase error under mismatch missed, 43.5 ps worst of 16 in CI (both in signoff/pending)
    * - X4
      - The static phase error rests on pump parasitics that were never estimated, and the loop at ff, 1.62 V, 85 C reads a mean of -20.8 ps.
      - margin at low supply

@@ -40,13 +40,14 @@ Every run has the same outcome in both (relock, no early rise). long-harmonic mi
 
 ## Mismatch
 
-`make long-mismatch` runs the period bench at tt with 16 mismatch samples for each of four seeds. On this version seeds 1, 2 and 3 were run (`signoff sim signoff/lipclk.toml period --corner tt --samples 16 --seed N`, seed 1 being the bench's default) and seed 4 was not, for lack of time, so the record has 48 samples. benches/mismatch_summary.py gives:
+`make long-mismatch` runs the period bench at tt with 16 mismatch samples for each of four seeds (`signoff sim signoff/lipclk.toml period --corner tt --samples 16 --seed N`, seed 1 being the bench's default draw, which CI runs). The four seeds were run on the circuits of commit 541fd80: seed 1 in CI, seeds 2, 3 and 4 on their own. benches/mismatch_summary.py gives:
 
 | Seed | Samples | Period deviation worst, mean, sigma (ps) | Phase error worst, mean, sigma (ps) |
 |---|---|---|---|
 | 1 | 16 | 116.6, 69.6, 22.9 | 43.5, 17.1, 9.4 |
 | 2 | 16 | 154.0, 75.1, 35.1 | 43.2, 20.7, 11.7 |
 | 3 | 16 | 131.9, 73.9, 26.0 | 37.8, 17.0, 9.0 |
-| all | 48 | 154.0, 72.9, 28.0 | 43.5, 18.2, 10.0 |
+| 4 | 16 | 150.5, 71.1, 37.4 | 38.8, 22.3, 10.3 |
+| all | 64 | 154.0, 72.4, 30.3 | 43.5, 19.3, 10.2 |
 
-The per-sample sigma of the worst output period is 28.0 ps over the 48 samples, under the 30 ps that the 200 ps row needs for a draw of 16 to pass with margin, and every sample met the 200 ps limit. The static phase error missed 40 ps in 4 of 48 samples. Its systematic part is small (a mean of -6.4 ps at the last comparison of the window with seed 1), and the miss comes from the spread between samples, see doc/notes/line-period-mismatch.md.
+Every sample met the 200 ps period limit, and the mean plus three sigma of the worst output period is 163 ps. The per-sample sigma is 30.3 ps over the 64 samples against the 30 ps aimed for, down from 47.7 ps before the starving PMOS pair went to four times its area and the tap buffers' input stages grew; it is listed in signoff/pending. The static phase error missed 40 ps in 4 of 64 samples, all in seeds 1 and 2. Its systematic part is small (a mean of -6.4 ps at the last comparison of the window with seed 1), and the miss comes from the spread between samples, see doc/notes/line-period-mismatch.md.
