@@ -23,3 +23,5 @@ The deck uses `.tran 1n`, keeps reltol=1e-4, and sets `xtrtol=7` in its control 
 In the CI run of 541fd80 each loop run took about 30 minutes and the whole run 219 CPU minutes, over the budget of 200. The loop deck at tt had 96538 time points, 45330 of them between 5 and 21.4 us, where the macro sleeps and nothing moves. The reference was a free-running pulse source gated by the firmware's ref_stop through a B source. ngspice sets a breakpoint at each corner of a pulse source whether or not anything downstream sees it, and cuts its step after each breakpoint, so the gated reference held the step near 0.36 ns through the whole sleep.
 
 The reference is now the sum of two pulse sources on the same 10 ns grid. The first ends its pulses (the NP field) ten periods after the latest stop the firmware can make, tlate plus tref_off, and the second starts at the first rising edge after tref_on. The gate still makes the stop, so the stop's timing is unchanged. `signoff sim signoff/lipclk.toml loop --corner tt` then took 17.2 minutes with 46097 points and gave the same figures as before within 0.2 ps and 0.02 ns (cold lock 372.50 ns, relock 143.22 ns, phase error 4.41 ps, vctrl step -7.51 mV).
+
+The pump bench had the same trap in its runs without detector edges (the up floor, bias power, enable step and preset runs), where the reference and feedback sources sat at 0 V with a 10 ns period. They now get a single period. `signoff sim signoff/lipclk.toml cp --corner tt` took 299 s on an otherwise lightly loaded machine and gave the same figures as the CI run of 541fd80 within 2 uV and 1 ps.
