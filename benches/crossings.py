@@ -52,6 +52,9 @@ def main():
     keep = os.path.join("build", "crossings")
     os.makedirs(keep, exist_ok=True)
 
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(pool.map(lambda bench: run_bench(bench, keep), BENCHES))
 
@@ -64,7 +67,8 @@ def main():
         "signoff/lipclk.toml gives its layout) at the crossings of the supply, "
         "temperature and process ranges with `signoff sim benches/sweeps.toml BENCH --corner CROSSING`. "
         "Slow and cold is the slow corner of every CI run, so it is not repeated here. "
-        "A row marked missed is listed in signoff/pending or mended.",
+        "A row marked missed is listed in signoff/pending or mended. "
+        f"These runs were made on commit {commit}.",
         "",
     ]
     failed = 0

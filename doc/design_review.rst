@@ -216,7 +216,7 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - margin at low supply
      - Not yet made. The pump is to be drawn and the skew re-centred on it, or both tails given equal time constants.
      - cp bench at three corners and at the crossing; loop at the crossing.
-     - open, planned for the next version: pump_offset met at tt, slow and fast on the clamped line with the skew unchanged; the loop at ff, 1.62 V, 85 C gives 24.7 ps (mean -24.2 ps, make long-crossing)
+     - open, planned for the next version: pump_offset met at tt, slow and fast on the clamped line with the skew unchanged; the loop at ff, 1.62 V, 85 C gives 24.7 ps (mean -24.2 ps, make long-crossing), and the cp bench there reads an equal-edge offset of 29.7 ps (make crossings, bfdf6da)
    * - X5
      - 27.3 fF of vctrl's wiring coupled to en, so every sleep entry stepped vctrl by -16 to -34 mV.
      - degrades relock

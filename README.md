@@ -38,7 +38,7 @@ The loop's figures come from `bash .ci/run` on a clean clone of commit 541fd80, 
 
 The sleep currents are the analog core's. The controller's own sleep current with the reference running is 13.2 uA at fast (ctrl_leakage bench, below), which the next version removes by gating its whole clock.
 
-The period bench runs 16 mismatch samples at tt on the extracted line, with mismatch in every block. In the same CI run it gave an output period deviation of at most 116.6 ps against 200 ps and a static phase error of at most 43.5 ps against 40 ps, which is listed in signoff/pending. `make long-mismatch` runs four seeds of 16 (doc/long-runs.md). The block benches' figures are in signoff's table after `make test`. The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, from the line before the vbp clamp), and the long loop runs (reference gaps without por_n, a harmonic wake, a wake from vctrl held at 0.3 V and the low-supply crossing) are in doc/long-runs.md (`make -k long`), with the model's replays beside them (`make model-long`).
+The period bench runs 16 mismatch samples at tt on the extracted line, with mismatch in every block. In the same CI run it gave an output period deviation of at most 116.6 ps against 200 ps and a static phase error of at most 43.5 ps against 40 ps, which is listed in signoff/pending. `make long-mismatch` runs four seeds of 16 (doc/long-runs.md). The block benches' figures are in signoff's table after `make test`. The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, on the clamped line), and the long loop runs (reference gaps without por_n, a harmonic wake, a wake from vctrl held at 0.3 V and the low-supply crossing) are in doc/long-runs.md (`make -k long`), with the model's replays beside them (`make model-long`).
 
 ## Delay line layout
 

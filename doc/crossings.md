@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's shortest bench was run once on the transistor netlists (the extracted vcdl wherever signoff/lipclk.toml gives its layout) at the crossings of the supply, temperature and process ranges with `signoff sim benches/sweeps.toml BENCH --corner CROSSING`. Slow and cold is the slow corner of every CI run, so it is not repeated here. A row marked missed is listed in signoff/pending or mended.
+Each block's shortest bench was run once on the transistor netlists (the extracted vcdl wherever signoff/lipclk.toml gives its layout) at the crossings of the supply, temperature and process ranges with `signoff sim benches/sweeps.toml BENCH --corner CROSSING`. Slow and cold is the slow corner of every CI run, so it is not repeated here. A row marked missed is listed in signoff/pending or mended. These runs were made on commit bfdf6da.
 
 ## fast_low_supply
 
@@ -10,30 +10,33 @@ ff, 1.62 V, 85 C, resistors and capacitors low.
 
 | Bench | Blocks | Row | Limit | Value | Unit | Status |
 |---|---|---|---|---|---|---|
-| idle | refin and vcdl | vdda current of refin and vcdl in sleep, their share of the power-down current | at most 0.8 | 0.0038911 | uA | met on the schematic |
-| idle | refin and vcdl | largest excursion of line_in while run changes with ref high | at most 0.3 | 0.0079875 | V | met on the schematic |
-| idle | refin and vcdl | first low phase of the line after a restart | at least 4, at most 6 | 5.2248 | ns | met on the schematic |
-| idle | refin and vcdl | first t8 edge after any stop against a line that never stopped | at least -20, at most 20 | 13.553 | ps | met on the schematic (stretch) |
-| idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | -0.362 | ps | met on the schematic |
-| vcdl | vcdl | lock vctrl above the lowest vctrl at which t0 still swings, room for a four-period gap in the reference | at least 0.1 | 0.0875 | V | missed on the schematic |
-| vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 1.4287 |  | met on the schematic |
-| vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 8.3206 | % | met on the schematic |
-| vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 4.2012 | ns | met on the schematic |
-| vcdl | vcdl | line delay t0 to t8 at vctrl = 0.5 V | at least 12.5 | 100 | ns | met on the schematic |
-| vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.9999 | ns | met on the schematic |
-| vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 49.334 | ns/V | met on the schematic |
-| vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 356.43 | uW | missed on the schematic |
-| jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 4.3545 | ps | met on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 171.53 | ps | met on the schematic |
+| idle | refin and vcdl | vdda current of refin and vcdl in sleep, their share of the power-down current | at most 0.8 | 0.0046325 | uA | met on the schematic |
+| idle | refin and vcdl | largest excursion of line_in while run changes with ref high | at most 0.3 | 0.0087095 | V | met on the schematic |
+| idle | refin and vcdl | first low phase of the line after a restart | at least 4, at most 6 | 4.7244 | ns | met on the schematic |
+| idle | refin and vcdl | first t8 edge after any stop against a line that never stopped | at least -20, at most 20 | 119.53 | ps | missed on the schematic (stretch) |
+| idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 5.299 | ps | met on the schematic |
+| vcdl | vcdl | lock vctrl above the lowest vctrl at which t8 still swings fully, so that short gaps in the reference leave the line working | at least 0.1 | 0.065625 | V | missed on the schematic |
+| vcdl | vcdl | t0 swings from under 10% to over 90% of VDD with the 100 MHz reference at vctrl = 0 V, so the detector sees t0 wherever vctrl is | at least 1 | 1 |  | met on the schematic |
+| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 23.428 | ns | missed on the schematic |
+| vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 0.92008 |  | met on the schematic |
+| vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 0 | % | met on the schematic |
+| vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 4.2544 | ns | met on the schematic |
+| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 23.428 | ns | met on the schematic |
+| vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.9989 | ns | met on the schematic |
+| vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 42.881 | ns/V | met on the schematic |
+| vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 335.13 | uW | missed on the schematic |
+| jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 3.3387 | ps | met on the schematic (stretch) |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 168.99 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 26.843 | ps | missed on the schematic |
-| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 0.24827 | % | met on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, least over the vctrl range, positive upward | at least 0 | 17.548 | pA | met on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, most over the vctrl range | at most 200 | 29.277 | pA | met on the schematic |
-| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 17.283 | ns | met on the schematic |
-| lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 176.95 | ps | met on the schematic |
-| lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 214.45 | ps | met on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 29.687 | ps | missed on the schematic |
+| cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 1.0112 | uA | met on the schematic |
+| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 9.6571 | ns | met on the schematic |
+| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 1.3452 | % | met on the schematic |
+| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 16.703 | ns | met on the schematic |
+| lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 181.64 | ps | met on the schematic |
+| lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 174.61 | ps | met on the schematic |
 | lockwin | lockwin | wrong wide decisions over leads, lags, harmonic locks and duty | at most 0 | 0 |  | met on the schematic |
+| lockwin | lockwin | quiet wide decisions with t8b held low, held high, and held high then restarted at lock; a comparison without a falling t8b edge since the previous one must read wide | at most 0 | 0 |  | met on the schematic |
 | combiner | combiner | combiner output from eight ideal-spaced taps | at least 399, at most 401 | 400 | MHz | met on the schematic |
 | combiner | combiner | worst of the four output periods against 2.5 ns, taps equally spaced | at most 20 | 0.11 | ps | met on the schematic |
 | combiner | combiner | output duty cycle | at least 40, at most 60 | 49.382 | % | met on the schematic |
@@ -43,14 +46,14 @@ ff, 1.62 V, 85 C, resistors and capacitors low.
 | ctrl_cosim | controller pins | sleep clears run, pump_en, pfd_en and clk_ready without a clock | at most 2 | 0.9126 | ns | met on the schematic |
 | ctrl_cosim | controller pins | preset stays low at a wake after a completed preset | at most 0 | 0 |  | met on the schematic |
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.012 | ns | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0030025 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.0037817 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0027965 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.0037292 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.014192 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.020952 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 6.8234e-05 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 3.0922e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.028376 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 7.7294e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 6.0326e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 0.014432 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.050454 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.058071 | uA | met on the schematic |
 
 ## ss_passives_low
 
@@ -58,30 +61,33 @@ ss, 1.62 V, -40 C, resistors and capacitors low.
 
 | Bench | Blocks | Row | Limit | Value | Unit | Status |
 |---|---|---|---|---|---|---|
-| idle | refin and vcdl | vdda current of refin and vcdl in sleep, their share of the power-down current | at most 0.8 | -0.00019525 | uA | met on the schematic |
-| idle | refin and vcdl | largest excursion of line_in while run changes with ref high | at most 0.3 | 0.004773 | V | met on the schematic |
-| idle | refin and vcdl | first low phase of the line after a restart | at least 4, at most 6 | 5.533 | ns | met on the schematic |
-| idle | refin and vcdl | first t8 edge after any stop against a line that never stopped | at least -20, at most 20 | -46.838 | ps | missed on the schematic (stretch) |
-| idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 0.629 | ps | met on the schematic |
-| vcdl | vcdl | lock vctrl above the lowest vctrl at which t0 still swings, room for a four-period gap in the reference | at least 0.1 | 0.15313 | V | met on the schematic |
-| vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 2.1089 |  | missed on the schematic |
-| vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 14.677 | % | met on the schematic |
-| vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 5.9439 | ns | missed on the schematic |
-| vcdl | vcdl | line delay t0 to t8 at vctrl = 0.5 V | at least 12.5 | 100 | ns | met on the schematic |
-| vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 10 | ns | met on the schematic |
-| vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 36.028 | ns/V | met on the schematic |
-| vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 361.54 | uW | missed on the schematic |
-| jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 0.56673 | ps | met on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 192.98 | ps | met on the schematic |
+| idle | refin and vcdl | vdda current of refin and vcdl in sleep, their share of the power-down current | at most 0.8 | 0.0007737 | uA | met on the schematic |
+| idle | refin and vcdl | largest excursion of line_in while run changes with ref high | at most 0.3 | 0.0082825 | V | met on the schematic |
+| idle | refin and vcdl | first low phase of the line after a restart | at least 4, at most 6 | 5.1851 | ns | met on the schematic |
+| idle | refin and vcdl | first t8 edge after any stop against a line that never stopped | at least -20, at most 20 | 30.717 | ps | missed on the schematic (stretch) |
+| idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 6.292 | ps | met on the schematic |
+| vcdl | vcdl | lock vctrl above the lowest vctrl at which t8 still swings fully, so that short gaps in the reference leave the line working | at least 0.1 | 0.0875 | V | missed on the schematic |
+| vcdl | vcdl | t0 swings from under 10% to over 90% of VDD with the 100 MHz reference at vctrl = 0 V, so the detector sees t0 wherever vctrl is | at least 1 | 1 |  | met on the schematic |
+| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 25.085 | ns | missed on the schematic |
+| vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 1.4793 |  | met on the schematic |
+| vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 0 | % | met on the schematic |
+| vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 5.7331 | ns | missed on the schematic |
+| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 25.085 | ns | met on the schematic |
+| vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.9992 | ns | met on the schematic |
+| vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 34.534 | ns/V | met on the schematic |
+| vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 278.8 | uW | met on the schematic |
+| jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 1.9631 | ps | met on the schematic (stretch) |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 188.07 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -2.8004 | ps | met on the schematic |
-| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | -0.29701 | % | met on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, least over the vctrl range, positive upward | at least 0 | -0.0050437 | pA | missed on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, most over the vctrl range | at most 200 | 24.038 | pA | met on the schematic |
-| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 23.761 | ns | met on the schematic |
-| lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 188.67 | ps | met on the schematic |
-| lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 254.3 | ps | met on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -0.98545 | ps | met on the schematic |
+| cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 0.70641 | uA | met on the schematic |
+| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 9.4834 | ns | met on the schematic |
+| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | -0.51693 | % | met on the schematic |
+| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 22.828 | ns | met on the schematic |
+| lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 202.73 | ps | met on the schematic |
+| lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 188.67 | ps | met on the schematic |
 | lockwin | lockwin | wrong wide decisions over leads, lags, harmonic locks and duty | at most 0 | 0 |  | met on the schematic |
+| lockwin | lockwin | quiet wide decisions with t8b held low, held high, and held high then restarted at lock; a comparison without a falling t8b edge since the previous one must read wide | at most 0 | 0 |  | met on the schematic |
 | combiner | combiner | combiner output from eight ideal-spaced taps | at least 399, at most 401 | 400 | MHz | met on the schematic |
 | combiner | combiner | worst of the four output periods against 2.5 ns, taps equally spaced | at most 20 | 0.35 | ps | met on the schematic |
 | combiner | combiner | output duty cycle | at least 40, at most 60 | 46.484 | % | met on the schematic |
@@ -91,14 +97,14 @@ ss, 1.62 V, -40 C, resistors and capacitors low.
 | ctrl_cosim | controller pins | sleep clears run, pump_en, pfd_en and clk_ready without a clock | at most 2 | 1.043 | ns | met on the schematic |
 | ctrl_cosim | controller pins | preset stays low at a wake after a completed preset | at most 0 | 0 |  | met on the schematic |
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.044 | ns | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0050573 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.00017537 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.00506 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.00016444 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.00010318 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.00015976 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 1.5202e-05 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 2.3885e-06 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.00021908 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 1.954e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 2.3882e-06 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 8.2709e-05 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | -0.0045187 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | -0.0044686 | uA | met on the schematic |
 
 ## ff_passives_high
 
@@ -106,30 +112,33 @@ ff, 1.98 V, 85 C, resistors and capacitors high.
 
 | Bench | Blocks | Row | Limit | Value | Unit | Status |
 |---|---|---|---|---|---|---|
-| idle | refin and vcdl | vdda current of refin and vcdl in sleep, their share of the power-down current | at most 0.8 | 0.0047325 | uA | met on the schematic |
-| idle | refin and vcdl | largest excursion of line_in while run changes with ref high | at most 0.3 | 0.012377 | V | met on the schematic |
-| idle | refin and vcdl | first low phase of the line after a restart | at least 4, at most 6 | 5.0266 | ns | met on the schematic |
-| idle | refin and vcdl | first t8 edge after any stop against a line that never stopped | at least -20, at most 20 | 1.937 | ps | met on the schematic (stretch) |
-| idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 0.344 | ps | met on the schematic |
-| vcdl | vcdl | lock vctrl above the lowest vctrl at which t0 still swings, room for a four-period gap in the reference | at least 0.1 | 0.0875 | V | missed on the schematic |
-| vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 1.1897 |  | met on the schematic |
-| vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 3.3493 | % | met on the schematic |
-| vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 2.9466 | ns | met on the schematic |
-| vcdl | vcdl | line delay t0 to t8 at vctrl = 0.5 V | at least 12.5 | 100 | ns | met on the schematic |
-| vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.998 | ns | met on the schematic |
-| vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 53.593 | ns/V | met on the schematic |
-| vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 642.23 | uW | missed on the schematic |
-| jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 12.26 | ps | missed on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 123.4 | ps | met on the schematic |
+| idle | refin and vcdl | vdda current of refin and vcdl in sleep, their share of the power-down current | at most 0.8 | 0.0056534 | uA | met on the schematic |
+| idle | refin and vcdl | largest excursion of line_in while run changes with ref high | at most 0.3 | 0.011717 | V | met on the schematic |
+| idle | refin and vcdl | first low phase of the line after a restart | at least 4, at most 6 | 4.6902 | ns | met on the schematic |
+| idle | refin and vcdl | first t8 edge after any stop against a line that never stopped | at least -20, at most 20 | 128.93 | ps | missed on the schematic (stretch) |
+| idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 1.945 | ps | met on the schematic |
+| vcdl | vcdl | lock vctrl above the lowest vctrl at which t8 still swings fully, so that short gaps in the reference leave the line working | at least 0.1 | 0.065625 | V | missed on the schematic |
+| vcdl | vcdl | t0 swings from under 10% to over 90% of VDD with the 100 MHz reference at vctrl = 0 V, so the detector sees t0 wherever vctrl is | at least 1 | 1 |  | met on the schematic |
+| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 23.908 | ns | missed on the schematic |
+| vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 0.70726 |  | met on the schematic |
+| vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 0 | % | met on the schematic |
+| vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 2.9852 | ns | met on the schematic |
+| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 23.908 | ns | met on the schematic |
+| vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.9996 | ns | met on the schematic |
+| vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 47.451 | ns/V | met on the schematic |
+| vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 690.11 | uW | missed on the schematic |
+| jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 3.3732 | ps | met on the schematic (stretch) |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 121.54 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -0.62908 | ps | met on the schematic |
-| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 0.36571 | % | met on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, least over the vctrl range, positive upward | at least 0 | 17.462 | pA | met on the schematic |
-| cp | cp and lf | net leakage onto vctrl in sleep, most over the vctrl range | at most 200 | 41.912 | pA | met on the schematic |
-| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 16.579 | ns | met on the schematic |
-| lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 125.39 | ps | met on the schematic |
-| lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 155.86 | ps | met on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -1.5177 | ps | met on the schematic |
+| cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 2.1325 | uA | met on the schematic |
+| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 8.1507 | ns | met on the schematic |
+| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 5.2596 | % | met on the schematic |
+| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 16.139 | ns | met on the schematic |
+| lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 130.08 | ps | met on the schematic |
+| lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 125.39 | ps | met on the schematic |
 | lockwin | lockwin | wrong wide decisions over leads, lags, harmonic locks and duty | at most 0 | 0 |  | met on the schematic |
+| lockwin | lockwin | quiet wide decisions with t8b held low, held high, and held high then restarted at lock; a comparison without a falling t8b edge since the previous one must read wide | at most 0 | 0 |  | met on the schematic |
 | combiner | combiner | combiner output from eight ideal-spaced taps | at least 399, at most 401 | 400 | MHz | met on the schematic |
 | combiner | combiner | worst of the four output periods against 2.5 ns, taps equally spaced | at most 20 | 0.2 | ps | met on the schematic |
 | combiner | combiner | output duty cycle | at least 40, at most 60 | 50.04 | % | met on the schematic |
@@ -139,11 +148,11 @@ ff, 1.98 V, 85 C, resistors and capacitors high.
 | ctrl_cosim | controller pins | sleep clears run, pump_en, pfd_en and clk_ready without a clock | at most 2 | 0.3928 | ns | met on the schematic |
 | ctrl_cosim | controller pins | preset stays low at a wake after a completed preset | at most 0 | 0 |  | met on the schematic |
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.008 | ns | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.006488 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.0057935 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0064896 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.0056657 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.022168 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.032322 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 7.385e-05 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 4.1264e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.043857 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 8.6433e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 8.665e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 0.02289 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.0768 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.088263 | uA | met on the schematic |
