@@ -29,14 +29,14 @@ The loop's figures come from `bash .ci/run` on a clean clone of commit 541fd80, 
 | Static phase error at the detector, worst | at most 40 ps | 4.2 ps | 10.8 ps | 4.0 ps |
 | Active power, vdda of lipclk_core | at most 1.2 mW at tt (stretch 0.8 mW) | 0.83 mW | 0.60 mW | 1.25 mW |
 | Clock buffer power, on its own supply | printed beside it | 0.19 mW | 0.15 mW | 0.23 mW |
-| Sleep current, reference running | at most 2 uA at fast | 0.0054 uA | 0.0052 uA | 0.107 uA |
-| Sleep current, reference stopped | printed beside it | 0.0012 uA | 0.0009 uA | 0.095 uA |
+| Sleep current, vdda of lipclk_core, reference running | at most 2 uA at fast | 0.0054 uA | 0.0052 uA | 0.107 uA |
+| Sleep current, vdda of lipclk_core, reference stopped | printed beside it | 0.0012 uA | 0.0009 uA | 0.095 uA |
 | Vctrl at lock | 0.50 V to VDD - 0.65 V | 0.879 V | 0.948 V | 0.851 V |
 | Vctrl step at sleep entry, and its return after wake | printed | -7.5, +2.8 mV | -1.3, -1.5 mV | -13.2, +6.0 mV |
 | Vctrl drift over the sleep | upward | +1.05 mV | +0.85 mV | +1.77 mV |
 | Worst output period against 2.5 ns, nominal devices | printed | 32 ps | 37 ps | 46 ps |
 
-The sleep currents are the analog core's. The controller's own sleep current with the reference running is 13.2 uA at fast (ctrl_leakage bench, below), which the next version removes by gating its whole clock.
+The controller's own sleep current on vddd with the reference running is 13.2 uA at fast (ctrl_leakage bench, below), which the next version removes by gating its whole clock.
 
 The period bench runs 16 mismatch samples at tt on the extracted line, with mismatch in every block. In the same CI run it gave an output period deviation of at most 116.6 ps against 200 ps and a static phase error of at most 43.5 ps against 40 ps, which is listed in signoff/pending. `make long-mismatch` runs four seeds of 16 (doc/long-runs.md). The block benches' figures are in signoff's table after `make test`. The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, on the clamped line), and the long loop runs (reference gaps without por_n, a harmonic wake, a wake from vctrl held at 0.3 V and the low-supply crossing) are in doc/long-runs.md (`make -k long`), with the model's replays beside them (`make model-long`).
 
