@@ -72,12 +72,7 @@ let long = 100n
 let delay_vmax = 0
 let delay_v05 = 0
 let dead_v05 = 0
-let w0 = 0
-let w8 = 0
-let x0 = 0
-let x8 = 0
 let delay_long = 0
-let delay_next = 0
 let dead_points = 0
 let vhi = 0
 let ghi = 0
@@ -345,43 +340,82 @@ echo "vctrl_floor_v = $&vctrl_floor_v"
 echo "vctrl_floor_margin_v = $&vctrl_floor_margin_v"
 echo "line_dead_points = $&dead_points"
 
-* Periodic t0 to t8 delay at the floor and at 0.5 V where the line still works there. Edges
-* are counted from rest, so the third t8 rise belongs to the third t0 rise even beyond one
-* period. A line that swallowed an early edge would pair edges one period apart, so the
-* third and fourth pairs must agree within 1 ns. A missing edge or a disagreement leaves no
-* figure, which fails the rows.
-alter vctl dc = $&fhi
-tran 10p 100n
-meas tran w0 when v(xline.t0)=$&vh rise=3
-meas tran w8 when v(xline.t8)=$&vh rise=3
-meas tran x0 when v(xline.t0)=$&vh rise=4
-meas tran x8 when v(xline.t8)=$&vh rise=4
-let delay_long = (w8 - w0)*1e9
-let delay_next = (x8 - x0)*1e9
-if (w8 > w0) & (x8 > x0) & (abs(delay_next - delay_long) < 1)
-  echo "delay_floor_ns = $&delay_long"
-  if fhi >= 0.5
-    echo "line_delay_long_ns = $&delay_long"
-  end
-else
-  echo "no consistent third and fourth t8 edges within 100 ns at the floor"
-end
+* Periodic t0 to t8 delay at the floor and at 0.5 V where the line still works there. The
+* third and the fourth t0 rises are followed through the taps, each tap's first crossing after
+* the tap before it. Counting t8 edges from rest pairs edges one period apart at the floor,
+* because the line swallows its first pulse there. A stage whose input pulse (half a period)
+* ends before its output crosses has dropped the edge, so a step of half a period or more
+* through one stage, a missing crossing, or two traces that differ by 1 ns leave no figure,
+* which fails the rows.
+setplot const
+let levels = vector(2)
+let traced = vector(2)
+let level = 0
+let level_count = 1
+let vtrace = 0
+let trace_ok = 1
+let edge = 0
+let next_rise = 3
+let at = -1
+let start = -1
+let prev = -1
+let delay_long = 0
+let consistent = 0
+let levels[0] = fhi
+let levels[1] = 0.5
 if fhi < 0.5
-  alter vctl dc = 0.5
+  let level_count = 2
+end
+while level < level_count
+  let vtrace = levels[level]
+  alter vctl dc = $&vtrace
   tran 10p 100n
   meas tran top8 max v(xline.t8) from=60n to=100n
   meas tran bot8 min v(xline.t8) from=60n to=100n
-  meas tran w0 when v(xline.t0)=$&vh rise=3
-  meas tran w8 when v(xline.t8)=$&vh rise=3
-  meas tran x0 when v(xline.t0)=$&vh rise=4
-  meas tran x8 when v(xline.t8)=$&vh rise=4
-  let delay_long = (w8 - w0)*1e9
-  let delay_next = (x8 - x0)*1e9
-  if (top8 > v90) & (bot8 < v10) & (w8 > w0) & (x8 > x0) & (abs(delay_next - delay_long) < 1)
-    echo "line_delay_long_ns = $&delay_long"
-  else
-    echo "no consistent third and fourth t8 edges within 100 ns at vctrl = 0.5 V"
+  let trace_ok = 1
+  let edge = 0
+  repeat 2
+    let next_rise = edge + 3
+    let at = -1
+    meas tran at when v(xline.t0)=$&vh rise=$&next_rise
+    let start = at
+    foreach tap 1 2 3 4 5 6 7 8
+      let prev = at
+      let at = -1
+      if ($tap % 2) = 1
+        meas tran at when v(xline.t$tap)=$&vh fall=1 td=$&prev
+      else
+        meas tran at when v(xline.t$tap)=$&vh rise=1 td=$&prev
+      end
+      if (prev <= 0) | (at <= prev) | (at - prev >= 5n)
+        let trace_ok = 0
+      end
+    end
+    let traced[edge] = (at - start)*1e9
+    let edge = edge + 1
   end
+  let delay_long = traced[0]
+  let consistent = 0
+  if trace_ok & (abs(traced[1] - traced[0]) < 1)
+    let consistent = 1
+  end
+  if level = 0
+    if consistent
+      echo "delay_floor_ns = $&delay_long"
+      if fhi >= 0.5
+        echo "line_delay_long_ns = $&delay_long"
+      end
+    else
+      echo "no edge followed through every tap within 100 ns at the floor"
+    end
+  else
+    if consistent & (top8 > v90) & (bot8 < v10)
+      echo "line_delay_long_ns = $&delay_long"
+    else
+      echo "no edge followed through every tap within 100 ns at vctrl = 0.5 V"
+    end
+  end
+  let level = level + 1
 end
 .endc
 .end
