@@ -64,58 +64,66 @@ their swing before the lock point.
 
 ### Attempts at the longest working delay
 
-These three attempts aimed at the longest working delay (delay_floor_ns, at most 20 ns) on the drawn line with the vbp clamp. Each one is a hand deck: the run folder of `signoff sim signoff/lipclk.toml vcdl --corner C --out build/signoff/base_C` copied, the devices below added to cells.spice in all ten stages (xpre, x1 to x8, xdummy), and `ngspice -b run.sp` run in the copy. The deck is the vcdl bench unchanged, so the figures are the bench's own. The figure in parentheses is the delay traced edge by edge (next section).
+These three attempts aimed at the longest working delay (delay_floor_ns, at most 20 ns) on the drawn line with the vbp clamp, and a fourth at the floor margin. Each one is a hand deck: the run folder of `signoff sim signoff/lipclk.toml vcdl --corner C --out build/signoff/base_C` copied, the devices below added to cells.spice in all ten stages (xpre, x1 to x8, xdummy), and `ngspice -b run.sp` run in the copy. The deck is the vcdl bench unchanged. Run by hand, ngspice does not select the compatibility mode (hs a) that the signoff runs report, and at slow and fast that moves the lock point by up to 2 mV. The slow and fast copies therefore carry a .spiceinit with `set ngbehavior=hsa`, which gives the signoff figures exactly on the unedited deck. At tt the mode changes nothing. The figure in parentheses is the delay followed tap by tap (next section).
 
 | Attempt | Devices added to every stage (W/L in um) |
 |---|---|
 | A1, floor current | NMOS 0.42/3, gate en, from nx to vssa beside M4, and another from nb to vssa beside M8 |
-| A2, finisher | inverter on out (0.84/0.15 and 0.42/0.15) making ob; NMOS pair out to vssa with gates ob and in, PMOS pair out to vdda with gates ob and in (0.42/0.15 and 0.84/0.15) |
+| A2, finisher | inverter on out (0.84/0.15 and 0.42/0.15) making ob, an NMOS pair from out to vssa with gates ob and in, and a PMOS pair from out to vdda with gates ob and in (0.42/0.15 and 0.84/0.15) |
 | A3, finisher with a higher trip | A2 with the inverter's PMOS at 1.68/0.15 |
+| A4, pull-down finisher | A2 without the PMOS pair |
 
 | Attempt | Figure | tt | slow | fast |
 |---|---|---|---|---|
 | drawn line | floor margin (0.1 V) | 0.066 V | 0.088 V | 0.066 V |
-| | delay at the floor (20 ns) | 23.80 (13.8) ns | 25.09 (15.0) ns | 23.91 (14.0) ns |
+| | delay at the floor (20 ns) | 23.80 (13.74) ns | 25.09 (15.03) ns | 23.91 (13.79) ns |
 | | P/N (0.7 to 1.5) | 1.065 | 1.479 | 0.707 |
 | | line gain (30 to 80 at tt) | 45.2 ns/V | 34.5 ns/V | 47.5 ns/V |
 | | lock point | 0.878 V | 0.947 V | 0.851 V |
 | A1 | floor margin | 0.339 V | 0.131 V | 0.077 V |
-| | delay at the floor | 23.06 (13.1) ns | 24.63 (14.6) ns | 10.60 ns |
-| | P/N | 1.179 | 1.557 | 0.810 |
-| | line gain | 26.1 ns/V | 27.4 ns/V | 19.0 ns/V |
-| | lock point | 0.727 V | 0.876 V | 0.604 V |
+| | delay at the floor | 23.06 (13.10) ns | 24.61 (14.61) ns | 10.59 ns |
+| | P/N | 1.179 | 1.562 | 0.807 |
+| | line gain | 26.1 ns/V | 27.1 ns/V | 18.9 ns/V |
+| | lock point | 0.727 V | 0.878 V | 0.601 V |
 | A2 | floor margin | 0.098 V | 0.109 V | 0.109 V |
-| | delay at the floor | 28.11 (18.1) ns | 16.33 ns | 28.52 (18.5) ns |
-| | P/N | 0.712 | 1.245 | 0.507 |
-| | line gain | 45.7 ns/V | 31.3 ns/V | 45.5 ns/V |
-| | lock point | 0.882 V | 0.958 V | 0.866 V |
-| A3 | floor margin | 0.098 V | 0.109 V | 0.109 V |
-| | delay at the floor | 18.12 ns | 16.11 ns | 28.89 (18.9) ns |
-| | P/N | 0.658 | 1.226 | 0.514 |
-| | line gain | 45.4 ns/V | 30.4 ns/V | 46.7 ns/V |
-| | lock point | 0.881 V | 0.962 V | 0.863 V |
+| | delay at the floor | 28.11 (18.12) ns | 16.22 ns | 28.56 (18.56) ns |
+| | P/N | 0.712 | 1.249 | 0.506 |
+| | line gain | 45.7 ns/V | 30.9 ns/V | 45.6 ns/V |
+| | lock point | 0.882 V | 0.960 V | 0.865 V |
+| A3 | floor margin | 0.098 V | 0.120 V | 0.109 V |
+| | delay at the floor | 18.12 ns | 27.66 (17.58) ns | 28.93 (18.91) ns |
+| | P/N | 0.658 | 1.230 | 0.514 |
+| | line gain | 45.4 ns/V | 30.0 ns/V | 46.8 ns/V |
+| | lock point | 0.881 V | 0.963 V | 0.863 V |
+| A4 | floor margin | 0.088 V | 0.098 V | 0.098 V |
+| | delay at the floor | 17.46 ns | 15.82 ns | 28.27 (18.26) ns |
+| | P/N | 0.732 | 1.234 | 0.530 |
+| | line gain | 49.1 ns/V | 33.0 ns/V | 50.2 ns/V |
+| | lock point | 0.863 V | 0.941 V | 0.846 V |
 
-None is kept, and the schematic and the layout are unchanged.
+None is kept, and the schematic and the layout are unchanged. Dead time stays at 0% in all of them.
 
-A1 is the floor current of the pre-stage put in every stage, so that the delay saturates at vctrl = 0 V. A sweep of the periodic delay at tt in the same kind of copy shows the trade. At 0.42/2 the delay saturates (10.9 ns at vctrl = 0 V), but it is 10.1 ns at 0.6 V and 9.0 ns at 0.7 V, so the lock falls to about 0.6 V and the slope there to about 10 ns/V. At 0.42/4 t8 loses its swing at 0.5 V. At L 3 the gain is 26 ns/V at tt, P/N at slow is 1.557, and at fast the line stops 77 mV under the lock point. A floor device with its gate at VDD runs in its linear region over the whole swing, so the end of each transition is an RC tail, and the stall described above comes back at a shorter delay. Line power fell to 374 uW at tt, and the line at VDD took 5.62 ns at slow.
+A1 is the floor current of the pre-stage put in every stage, so that the delay saturates at vctrl = 0 V. A sweep of the periodic delay at tt in the same kind of copy shows the trade. At 0.42/2 the delay saturates (10.9 ns at vctrl = 0 V), but it is 10.1 ns at 0.6 V and 9.0 ns at 0.7 V, so the lock falls to about 0.6 V and the slope there to about 10 ns/V. At 0.42/4 t8 loses its swing at 0.5 V. At L 3 the gain is 26 ns/V at tt, P/N at slow is 1.562, and at fast the line stops 77 mV under the lock point. A floor device with its gate at VDD runs in its linear region over the whole swing, so the end of each transition is an RC tail, and the stall described above comes back at a shorter delay. Line power fell to 374 uW at tt, and the line at VDD took 5.67 ns at slow.
 
-A2 ends every transition regeneratively once the output passes the inverter's trip, and the stall goes away. The line then keeps full swing to about 0.1 V under the lock point at every corner, and the delay traced there is 16 to 19 ns. The finisher sharpens every edge, which moves P/N to 0.507 at fast. It also costs line power (421 uW at tt), lock headroom at slow (12 mV left), and delay at VDD at slow (6.01 ns).
+A2 ends every transition regeneratively once the output passes the inverter's trip, and the stall goes away. The line then keeps full swing to about 0.1 V under the lock point at every corner, and the delay there is 16 to 19 ns. The finisher sharpens every edge, which moves P/N to 0.506 at fast. It also costs line power (421 uW at tt), lock headroom at slow (10 mV left), and delay at VDD at slow (6.05 ns).
 
-A3 moves the inverter's trip up to bring P/N back at fast. P/N moved only to 0.514 at fast (0.535 with the PMOS at 2.52/0.15, fast only) and fell to 0.658 at tt. The lock headroom at slow fell to 8 mV, line power rose to 429 uW at tt, and the line at VDD took 6.11 ns at slow. The trip is not what sets P/N. The sharper input edge turns the branch on earlier through M11 (line-vbp-clamp.md), and that moves P/N apart at slow and fast.
+A3 moves the inverter's trip up to bring P/N back at fast. P/N moved only to 0.514 at fast (0.535 with the PMOS at 2.52/0.15, fast only) and fell to 0.658 at tt. The lock headroom at slow fell to 7 mV, line power rose to 429 uW at tt, and the line at VDD took 6.16 ns at slow.
+
+A4 keeps only the pull-down half, since the line dies from the pull-down side. P/N at fast is 0.530, so the sharper edges and not the pull-up finisher move P/N. The margin falls back to 0.088 V at tt. Neither the trip nor the pull-up half sets P/N. We think the sharper input edge turns the branch on earlier through M11 (line-vbp-clamp.md), which moves P/N apart at slow and fast, but this was not tested.
 
 ## Measuring the delay at the floor
 
-The bench pairs the third t0 rise with the third t8 rise, counting from rest. In a run that starts at the floor, the first t0 edge dies in the line. The line starts from its operating point, that first pulse is narrowed from stage to stage, and a stage near the end swallows it. Every later t8 rise then belongs to the t0 rise one period later than the count says, so the third and the fourth pairs agree with each other and both read one period long. Traced edge by edge through t1 to t7 at the bench's own floor (`ngspice -b` on a copy of run.sp that writes all taps), the line as drawn gives:
+The bench pairs the third t0 rise with the third t8 rise, counting from rest. In a run that starts at the floor, the first t0 edge dies in the line. The line starts from its operating point, that first pulse is narrowed from stage to stage, and a stage near the end swallows it. Every later t8 rise then belongs to the t0 rise one period later than the count says, so the third and the fourth pairs agree with each other and both read one period long. At tt on the line as drawn (vctrl 0.812 V), the tap waveforms written from a copy of run.sp show it. The first t7 low pulse (18.44 to 20.77 ns) never reaches t8, and the first t8 rise (29.80 ns) follows the t7 fall at 28.01 ns, which comes from the second t0 rise at 15.90 ns.
 
-| Corner | vctrl at the floor | Bench figure | Traced t0 to t8 delay |
-|---|---|---|---|
-| tt | 0.812 V | 23.80 ns | 13.80 ns (t0 rise at 35.90 ns, t8 rise at 49.70 ns) |
-| slow | 0.860 V | 25.09 ns | 14.96 ns (36.18 ns, 51.14 ns) |
-| fast | 0.785 V | 23.91 ns | 13.97 ns (35.72 ns, 49.69 ns) |
+A pairing that cannot slip follows the edge through the line, each tap's first crossing after the previous tap's (`meas tran ... when ... td=`), from the third or the fourth t0 rise to t8. A stage that drops the edge then leaves no crossing and no figure. We ran that chain in copies of each run folder, with the bench's control block replaced by one 100 ns run at the bench's own floor:
 
-At tt the first t8 rise is at 29.80 ns, 1.7 ns after the t7 fall at 28.01 ns, which follows the second t0 rise. The first t7 low pulse (18.44 ns to 20.77 ns) never reaches t8. The same one-period error is in the bench figures of A1 at tt and slow, of A2 at tt and fast, and of A3 at fast (in parentheses above). It is probably also why one 11 mV bisection step used to move the figure by about 10 ns. The line as drawn therefore works at its floor with a delay of 14 to 15 ns at every corner, and it meets the 20 ns limit. The bench figure does not show it.
+| Corner | vctrl at the floor | Bench figure | Chain from the third rise | Chain from the fourth rise |
+|---|---|---|---|---|
+| tt | 0.812 V | 23.80 ns | 13.74 ns | 13.80 ns |
+| slow | 0.860 V | 25.09 ns | 15.03 ns | 15.09 ns |
+| fast | 0.785 V | 23.91 ns | 13.79 ns | 13.90 ns |
 
-A pairing that cannot slip would follow the edge through the line, each tap's first crossing after the previous tap's (`meas ... td=`), from the third t0 rise to t8. A stage that drops the edge then leaves no crossing and no figure.
+Where the first edge does pass, the chain and the bench agree to within 0.01 ns (A1 at fast, A2 at slow, A3 at tt, A4 at tt and slow). The same one-period error is in the bench figures of A1 at tt and slow, A2 at tt and fast, A3 at slow and fast, and A4 at fast. It is probably also why one 11 mV bisection step used to move the figure by about 10 ns. The line as drawn works at its floor with a delay of 13.7 to 15.1 ns at every corner, under the 20 ns limit, but the bench figure does not show it.
 
 ## The floor that recovery needs
 
@@ -125,6 +133,6 @@ The pre-stage now has a floor of its own (prestage-floor.md), so t0 moves at eve
 
 ## Status
 
-Open. On the line with the vbp clamp (line-vbp-clamp.md, extracted vcdl, `signoff sim signoff/lipclk.toml vcdl --corner C`) the t8 floor is 0.812, 0.860 and 0.785 V at tt, slow and fast, 0.066, 0.088 and 0.066 V under the lock point. The bench prints a delay there of 23.8, 25.1 and 23.9 ns against 20 ns, but each figure is one period long, and the traced delay is 13.8, 15.0 and 14.0 ns. The tt figure with M11 at 2 um (23.8 ns) probably carries the same error, but it was not traced. The vctrl floor margin is still short by 12 to 34 mV. A2 brings it to 0.098, 0.109 and 0.109 V, which is the closest yet, at the cost of P/N at fast.
+Open. On the line with the vbp clamp (line-vbp-clamp.md, extracted vcdl, `signoff sim signoff/lipclk.toml vcdl --corner C`) the t8 floor is 0.812, 0.860 and 0.785 V at tt, slow and fast, 0.066, 0.088 and 0.066 V under the lock point. The bench prints a delay there of 23.8, 25.1 and 23.9 ns against 20 ns, but each figure is one period long, and the delay followed tap by tap is 13.7, 15.0 and 13.8 ns. The tt figure with M11 at 2 um (23.8 ns) probably carries the same error, but it was not checked. The vctrl floor margin is still short by 12 to 34 mV. A2 brings it to 0.098, 0.109 and 0.109 V, the closest yet, at the cost of P/N at fast.
 
 The bench prints the longest working delay only from the working range. At the floor it pairs the third and the fourth t0 and t8 rises over 100 ns and needs both pairs to agree within 1 ns. That catches an edge swallowed between the two pairs, but not the first edge dying before either, as shown above. Where no such pair exists it prints no figure, and the rows fail. It also prints line_dead_v05 (1 where one edge does not pass at 0.5 V) and line_dead_points, the number of bisection points where t8 did not swing fully.
