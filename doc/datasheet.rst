@@ -356,7 +356,7 @@ signoff/pending lists every row that is not met, with its best figure. The ones 
 
 - The line at vctrl = VDD is 5.73 ns at slow against 5 ns (3.86 ns at tt). The cold lock still starts from the short-delay side at every corner.
 - The line's own power is 388 uW at tt against its 330 uW budget, mostly the tap buffers' input stages and 1017 fF of drawn wiring. The whole core stays inside the 1.2 mW limit, and at 0.83 mW just outside the 0.8 mW stretch row.
-- The lock point sits 0.066 V (tt and fast) and 0.088 V (slow) above the lowest vctrl at which t8 swings fully, against 0.1 V, and at that floor the line still works to a t0 to t8 delay of 23.8 to 25.1 ns against two periods. A line that revives from below its floor is guarded by the lock window, which reads a harmonic lock as wide, and by the controller's re-arm.
+- The lock point sits 0.066 V (tt and fast) and 0.088 V (slow) above the lowest vctrl at which t8 swings fully, against 0.1 V. At that floor the line's t0 to t8 delay is 13.7 to 15.0 ns (vcdl bench, extracted line), under two periods, so a line that revives from below its floor can only lock at one period.
 - The static phase error under mismatch is 43.5 ps worst of 16 samples at tt against 40 ps.
 - A wake from vctrl near 0.3 V at slow takes about 2.1 us to clk_ready against the model's 2 us bound.
 - The net leakage onto the held vctrl is upward at fast, where drift matters, and is not measured at slow, where ngspice finds no operating point with a small enough gmin.

@@ -204,7 +204,7 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks recovery without por_n
      - A run-gated floor current in the pre-stage keeps t0 moving at any vctrl, so a dead t8 leaves UP set. An up floor in the pump (M40 to M47) adds 0.76 to 2.1 uA once UP has stayed set for 8 to 23 ns, and never flows at lock. lockwin reads wide at any comparison without a t8b edge, so a dead line never raises clk_ready. The controller re-arms the detector after 32 wide samples in a row, so a line that revives on the short side of its lock point relocks.
      - vcdl bench (t0 swings at vctrl = 0 V) and cp bench (up_floor_ua) at every corner; lockwin bench's dead-line case; model bench's gap and wake records at every corner; long runs of doc/long-runs.md.
-     - met in part: the four recovery runs on transistors relock by themselves with no early rise of clk_ready, 166, 516, 293 and 2014 ns after the return or the wake (doc/long-runs.md); the model's gap record holds its row at every corner (worst 1010 ns at slow, CI of 541fd80) and its wake record misses 2000 ns at slow (2086 ns, signoff/pending, three attempts in doc/notes/pump-up-floor.md); the model agrees with three of the four long runs and not with long-harmonic (643 against 293 ns, signoff/pending)
+     - met in part: t0 swings at vctrl = 0 V and the line's longest working delay is 13.7, 15.0 and 13.8 ns at tt, slow and fast against 20 ns (vcdl bench, extracted line, the edge followed tap by tap); the four recovery runs on transistors relock by themselves with no early rise of clk_ready, 166, 516, 293 and 2014 ns after the return or the wake (doc/long-runs.md); the model's gap record holds its row at every corner (worst 1010 ns at slow, CI of 541fd80) and its wake record misses 2000 ns at slow (2086 ns, signoff/pending, three attempts in doc/notes/pump-up-floor.md); the model agrees with three of the four long runs and not with long-harmonic (643 against 293 ns, signoff/pending)
    * - X3
      - The period row passed on one seed only, with a per-sample sigma of 47.7 ps.
      - blocks the release

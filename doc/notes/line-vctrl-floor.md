@@ -133,6 +133,6 @@ The pre-stage now has a floor of its own (prestage-floor.md), so t0 moves at eve
 
 ## Status
 
-Open. On the line with the vbp clamp (line-vbp-clamp.md, extracted vcdl, `signoff sim signoff/lipclk.toml vcdl --corner C`) the t8 floor is 0.812, 0.860 and 0.785 V at tt, slow and fast, 0.066, 0.088 and 0.066 V under the lock point. The bench prints a delay there of 23.8, 25.1 and 23.9 ns against 20 ns, but each figure is one period long, and the delay followed tap by tap is 13.7, 15.0 and 13.8 ns. The tt figure with M11 at 2 um (23.8 ns) probably carries the same error, but it was not checked. The vctrl floor margin is still short by 12 to 34 mV. A2 brings it to 0.098, 0.109 and 0.109 V, the closest yet, at the cost of P/N at fast.
+vctrl_lock_floor is open. On the line with the vbp clamp (line-vbp-clamp.md, extracted vcdl, `signoff sim signoff/lipclk.toml vcdl --corner C`) the t8 floor is 0.812, 0.860 and 0.785 V at tt, slow and fast, 0.066, 0.088 and 0.066 V under the lock point, short by 12 to 34 mV. A2 brings it to 0.098, 0.109 and 0.109 V, the closest yet, at the cost of P/N at fast.
 
-The bench prints the longest working delay only from the working range. At the floor it pairs the third and the fourth t0 and t8 rises over 100 ns and needs both pairs to agree within 1 ns. That catches an edge swallowed between the two pairs, but not the first edge dying before either, as shown above. Where no such pair exists it prints no figure, and the rows fail. It also prints line_dead_v05 (1 where one edge does not pass at 0.5 V) and line_dead_points, the number of bisection points where t8 did not swing fully.
+line_delay_longest_working is met. The bench now follows the third and the fourth t0 rises through the taps, each tap's first crossing after the tap before it, and a step of half a period or more through one stage, a missing crossing or two traces more than 1 ns apart leave no figure (tests/test_vcdl_floor_meas.py). It gives 13.74, 15.03 and 13.79 ns at tt, slow and fast on the extracted line, against 20 ns, where the count from rest gave 23.8, 25.1 and 23.9 ns. The figures for earlier lines in this note and in prestage-floor.md (13.44, 26.93 and 12.92 ns, and 23.8 ns with M11 at 2 um) came from the count from rest and were not traced again. The bench also prints line_dead_v05 (1 where one edge does not pass at 0.5 V) and line_dead_points, the number of bisection points where t8 did not swing fully.
