@@ -98,7 +98,7 @@ At wake the same sequence runs without a preset, because the preset follows powe
      - 
      - 143.2 ns
 
-The edge timings come from the ctrl_cosim bench (controller RTL through d_cosim with kit buffers at its pins, transistor pins, CI run of 541fd80) and the sleep clear from the flow bench. The cold lock and relock come from the loop bench.
+The edge timings come from the ctrl_cosim bench (controller RTL through d_cosim with kit buffers at its pins, transistor pins, CI run of 03452ab) and the sleep clear from the flow bench. The cold lock and relock come from the loop bench.
 
 Once locked, four consecutive wide samples (a phase error outside the lock window of about 150 ps leading and 145 ps lagging at tt, or a harmonic lock) drop clk_ready, and eight quiet ones raise it again.
 
@@ -132,12 +132,12 @@ If the reference stops while sleep is low, DN stays set through the gap and pull
      - 0.300 V
      - 2014 ns
 
-These are the long runs of doc/long-runs.md (whole loop on transistors with the extracted line, commit 541fd80). clk_ready never rose before the loop was at lock in any of them. The model bench sweeps the same recovery in the real-number model (CI run of 541fd80): over gaps of 1 to 1000 periods at eight phases the worst time from the reference's return to clk_ready is 759.7, 1010.1 and 979.6 ns at tt, slow and fast, and over wakes from Vctrl held at 0.3 V to VDD in 50 mV steps it is 1425.3, 2085.7 and 655.2 ns, with no early rise of clk_ready. The system should allow about 2.1 us for a relock after a wake from a Vctrl near 0 V at slow.
+These are the long runs of doc/long-runs.md (whole loop on transistors with the extracted line, commit 541fd80). clk_ready never rose before the loop was at lock in any of them. The model bench sweeps the same recovery in the real-number model (CI run of 03452ab): over gaps of 1 to 1000 periods at eight phases the worst time from the reference's return to clk_ready is 759.7, 1010.1 and 979.6 ns at tt, slow and fast, and over wakes from Vctrl held at 0.3 V to VDD in 50 mV steps it is 1425.3, 2085.7 and 655.2 ns, with no early rise of clk_ready. The system should allow about 2.1 us for a relock after a wake from a Vctrl near 0 V at slow.
 
 Results
 -------
 
-Every figure in this table comes from the CI run of commit 541fd80, except the jitter estimate, which the jitter bench gave in the same run on the schematic stage (`bash .ci/run` on a clean clone, which runs `make test`). The bench that made it is named in the last column, with whether it simulates transistors, the schematic or the model. vcdl is simulated as drawn and extracted wherever a bench includes it, and the other blocks from their schematics. The model takes its parameters from block benches on the same netlists at the same corner.
+Every figure in this table comes from the CI run of commit 03452ab, except the jitter estimate, which the jitter bench gave in the same run on the schematic stage (`bash .ci/run` on a clean clone, which runs `make test`). The bench that made it is named in the last column, with whether it simulates transistors, the schematic or the model. vcdl is simulated as drawn and extracted wherever a bench includes it, and the other blocks from their schematics. The model takes its parameters from block benches on the same netlists at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -151,14 +151,14 @@ Every figure in this table comes from the CI run of commit 541fd80, except the j
      - Bench and source
    * - Output frequency after cold lock
      - 399 to 401 MHz
-     - 399.86 MHz
+     - 399.87 MHz
      - 399.87 MHz
      - 400.01 MHz
      - loop, transistors, extracted line
    * - Cold lock, por_n to clk_ready
      - at most 800 ns
      - 372.5 ns
-     - 593.0 ns
+     - 592.9 ns
      - 322.3 ns
      - loop, transistors, extracted line
    * - Relock after a 20 us sleep, wake to clk_ready
@@ -169,9 +169,9 @@ Every figure in this table comes from the CI run of commit 541fd80, except the j
      - loop, transistors, extracted line
    * - Static phase error, reference to last tap at the detector
      - at most 40 ps
-     - 4.2 ps
-     - 10.8 ps
-     - 4.0 ps
+     - 4.4 ps
+     - 10.1 ps
+     - 4.4 ps
      - loop, transistors, extracted line
    * - Static phase error, worst of 16 mismatch samples (sigma)
      - at most 40 ps
@@ -187,7 +187,7 @@ Every figure in this table comes from the CI run of commit 541fd80, except the j
      - period, transistors, extracted line
    * - Worst output period against 2.5 ns, nominal devices
      - 
-     - 32 ps
+     - 31 ps
      - 37 ps
      - 46 ps
      - loop, transistors, extracted line
@@ -303,7 +303,7 @@ In sleep the analog core draws leakage only. The line's bias branches are off, t
    * - Analog core, vdda, reference running (limit 2 uA at fast)
      - 0.0054 uA
      - 0.0052 uA
-     - 0.107 uA
+     - 0.106 uA
      - loop bench, extracted line
    * - Analog core, vdda, reference stopped
      - 0.0012 uA
@@ -331,7 +331,7 @@ The controller figures come from the synthesis netlist on the kit's cell netlist
 Curves
 ------
 
-doc/plots.py draws the three plots below from the folders of a whole sign-off run (`make datasheet-plots RUN=build/signoff/lipclk/spec LABEL=...` after `make test`), and each plot names that run in its title. These were drawn from the CI run of commit 541fd80.
+doc/plots.py draws the three plots below from the folders of a whole sign-off run (`make datasheet-plots RUN=build/signoff/lipclk/spec LABEL=...` after `make test`), and each plot names that run in its title. These were drawn from the CI run of commit 03452ab.
 
 .. figure:: datasheet_line_delay.png
 

@@ -19,22 +19,22 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operatin
 
 ## Results
 
-The loop's figures come from `bash .ci/run` on a clean clone of commit 541fd80, which runs `signoff sim`'s benches at every corner. Each corner's column is the loop bench (benches/loop.sp): cold lock from power-on reset with the filter at 0 V, a sleep of at least 20 us with the reference running for its first 1.2 us, wake and relock. vcdl is simulated as drawn and extracted (signoff extracts build/layout/vcdl.gds), and every other block from its schematic. tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C, fast is ff at 1.98 V and 85 C. signoff/pending lists what is not met yet. The loop deck was changed after that run so that its reference source stops making edges in the sleep, which halved its time points; a rerun at tt (`signoff sim signoff/lipclk.toml loop --corner tt`) gave the same figures within 0.2 ps and 0.02 ns.
+The loop's figures come from `bash .ci/run` on a clean clone of commit 03452ab, which runs `signoff sim`'s benches at every corner. Each corner's column is the loop bench (benches/loop.sp): cold lock from power-on reset with the filter at 0 V, a sleep of at least 20 us with the reference running for its first 1.2 us, wake and relock. vcdl is simulated as drawn and extracted (signoff extracts build/layout/vcdl.gds), and every other block from its schematic. tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C, fast is ff at 1.98 V and 85 C. signoff/pending lists what is not met yet.
 
 | Figure | Specification | tt | slow | fast |
 |---|---|---|---|---|
-| Output frequency after cold lock | 399 to 401 MHz | 399.86 MHz | 399.87 MHz | 400.01 MHz |
-| Cold lock, por_n to clk_ready | at most 800 ns | 372.5 ns | 593.0 ns | 322.3 ns |
+| Output frequency after cold lock | 399 to 401 MHz | 399.87 MHz | 399.87 MHz | 400.01 MHz |
+| Cold lock, por_n to clk_ready | at most 800 ns | 372.5 ns | 592.9 ns | 322.3 ns |
 | Relock after sleep, wake to clk_ready | at most 300 ns | 143.2 ns | 143.7 ns | 143.1 ns |
-| Static phase error at the detector, worst | at most 40 ps | 4.2 ps | 10.8 ps | 4.0 ps |
+| Static phase error at the detector, worst | at most 40 ps | 4.4 ps | 10.1 ps | 4.4 ps |
 | Active power, vdda of lipclk_core | at most 1.2 mW at tt (stretch 0.8 mW) | 0.83 mW | 0.60 mW | 1.25 mW |
 | Clock buffer power, on its own supply | printed beside it | 0.19 mW | 0.15 mW | 0.23 mW |
-| Sleep current, vdda of lipclk_core, reference running | at most 2 uA at fast | 0.0054 uA | 0.0052 uA | 0.107 uA |
+| Sleep current, vdda of lipclk_core, reference running | at most 2 uA at fast | 0.0054 uA | 0.0052 uA | 0.106 uA |
 | Sleep current, vdda of lipclk_core, reference stopped | printed beside it | 0.0012 uA | 0.0009 uA | 0.095 uA |
 | Vctrl at lock | 0.50 V to VDD - 0.65 V | 0.879 V | 0.948 V | 0.851 V |
 | Vctrl step at sleep entry, and its return after wake | printed | -7.5, +2.8 mV | -1.3, -1.5 mV | -13.2, +6.0 mV |
 | Vctrl drift over the sleep | upward | +1.05 mV | +0.85 mV | +1.77 mV |
-| Worst output period against 2.5 ns, nominal devices | printed | 32 ps | 37 ps | 46 ps |
+| Worst output period against 2.5 ns, nominal devices | printed | 31 ps | 37 ps | 46 ps |
 
 The controller's own sleep current on vddd with the reference running is 13.2 uA at fast (ctrl_leakage bench, below), which the next version removes by gating its whole clock.
 
@@ -44,7 +44,7 @@ The period bench runs 16 mismatch samples at tt on the extracted line, with mism
 
 ![vcdl layout](doc/vcdl_layout.png)
 
-layout/vcdl.tcl draws vcdl in Magic with the kit's device generators: the pre-stage, eight delay cells and the dummy stage in one row with the same orientation, dummy devices at both ends, the tap buffers between the stages and vctrl on a wide strap along the row. `make layout` writes build/layout/vcdl.gds, and `make layout-png` redraws the picture above from it. `signoff run signoff/vcdl.toml` checks it with DRC in Magic and KLayout, LVS and the line bench on the extracted netlist. In the CI run of 541fd80 it passed, with lock_point within 9.998 to 10.000 ns at tt, slow and fast, 5536 um2 and 1017 fF of wiring. A vssa track runs the whole row between the vctrl strap and en, which took their coupling in the extraction from 28.4 fF to 3.0 fF.
+layout/vcdl.tcl draws vcdl in Magic with the kit's device generators: the pre-stage, eight delay cells and the dummy stage in one row with the same orientation, dummy devices at both ends, the tap buffers between the stages and vctrl on a wide strap along the row. `make layout` writes build/layout/vcdl.gds, and `make layout-png` redraws the picture above from it. `signoff run signoff/vcdl.toml` checks it with DRC in Magic and KLayout, LVS and the line bench on the extracted netlist. In the CI run of 03452ab it passed, with lock_point within 9.998 to 10.000 ns at tt, slow and fast, 5536 um2 and 1017 fF of wiring. A vssa track runs the whole row between the vctrl strap and en, which took their coupling in the extraction from 28.4 fF to 3.0 fF.
 
 ## Wake-up controller
 
@@ -62,15 +62,15 @@ flow/run.py takes the controller through the kit's stock OpenROAD flow (sky130hd
 | Power in sleep, reference running | 42.1 uW | tt, 1.80 V, 25 C |
 | Power in sleep, reference running | 52.8 uW | ff, 1.95 V, 100 C |
 
-These come from the flow bench in the CI run of commit 541fd80, on the controller with its re-arm after 32 wide samples. A run of the bench alone (`signoff sim signoff/lipclk.toml flow --corner tt`) took 136 CPU seconds. Sleep and por_n clear each output through one gate as well as through the flops' resets, and the flow times that path on its own against the 2 ns of the sleep_clear row (doc/notes/ctrl-reset-release-hold.md).
+These come from the flow bench in the CI run of commit 03452ab, on the controller with its re-arm after 32 wide samples. A run of the bench alone (`signoff sim signoff/lipclk.toml flow --corner tt`) took 136 CPU seconds. Sleep and por_n clear each output through one gate as well as through the flops' resets, and the flow times that path on its own against the 2 ns of the sleep_clear row (doc/notes/ctrl-reset-release-hold.md).
 
-The power figures come from OpenSTA's report, with the clock gate disabled in the sleep case. The ctrl_leakage bench synthesises the controller with the flow's own synthesis, puts the netlist on the kit's cell netlists (benches/gate_netlist.py) and simulates it in ngspice through a preset and into sleep. It prints the vddd current with the reference stopped, which is the controller's leakage (leakage_ua), and the sleep current with the reference running (sleep_current_ua). CI runs it at fast alone, where it gave 0.0131 uA and 13.2 uA in the run of 541fd80. Runs by hand at tt and slow gave 0.0010 and 0.0007 uA stopped and 10.98 and 9.13 uA running. doc/notes/ctrl-sleep-current.md explains the gap between the two reports and what the figures leave out.
+The power figures come from OpenSTA's report, with the clock gate disabled in the sleep case. The ctrl_leakage bench synthesises the controller with the flow's own synthesis, puts the netlist on the kit's cell netlists (benches/gate_netlist.py) and simulates it in ngspice through a preset and into sleep. It prints the vddd current with the reference stopped, which is the controller's leakage (leakage_ua), and the sleep current with the reference running (sleep_current_ua). CI runs it at fast alone, where it gave 0.0131 uA and 13.2 uA in the run of 03452ab. Runs by hand at tt and slow gave 0.0010 and 0.0007 uA stopped and 10.98 and 9.13 uA running. doc/notes/ctrl-sleep-current.md explains the gap between the two reports and what the figures leave out.
 
 ## Real-number model
 
 model/lipclk_model.sv is a timed real-number SystemVerilog model of the analog core, run in Icarus with the controller RTL as it is. The model bench (model/run_model.py) first runs five small ngspice decks on the same netlists at the bench's corner (model/extract.py: line delay, pump and preset currents, held-Vctrl leakage, detector offset and reset pulse, lock window, capacitance and sleep steps on vctrl) and writes the model's parameter file. It then runs the cold lock, a thousand 20 us sleeps with sleep raised at eight phases of the reference, and sleeps up to 10 ms. doc/model.md describes the model and doc/model-parameters.md its parameters.
 
-| Figure (model bench, CI run of 541fd80) | tt | slow | fast | Transistors, tt |
+| Figure (model bench, CI run of 03452ab) | tt | slow | fast | Transistors, tt |
 |---|---|---|---|---|
 | Cold lock | 382.3 ns | 632.7 ns | 332.2 ns | 372.5 ns |
 | Worst relock over 1000 sleeps of 20 us | 145.3 ns | 145.7 ns | 145.2 ns | 143.2 ns |
@@ -81,7 +81,7 @@ model/lipclk_model.sv is a timed real-number SystemVerilog model of the analog c
 
 The wake record misses its 2000 ns bound at slow, where the up floor lifts vctrl from 0.3 V to the line's floor slowly, and is listed in signoff/pending. The same wake on transistors (`make long-wake-low`) relocked in 2014 ns.
 
-The controller bench (tb/ctrl_model_tb.sv, `make -s -C tb ctrl_model`) runs the controller around the model on model/params_tt.txt, the model bench's own file at tt, through cold start, wakes at eight phases, sleeps during qualification and during the first preset, power-up in sleep, forced wide samples and gaps in the reference. It printed failures = 0 in the CI run of 541fd80.
+The controller bench (tb/ctrl_model_tb.sv, `make -s -C tb ctrl_model`) runs the controller around the model on model/params_tt.txt, the model bench's own file at tt, through cold start, wakes at eight phases, sleeps during qualification and during the first preset, power-up in sleep, forced wide samples and gaps in the reference. It printed failures = 0 in the CI run of 03452ab.
 
 ## Running it
 
@@ -99,7 +99,7 @@ Run the tests (measurement code, controller benches, then both sign-off configur
 make test
 ```
 
-This is what CI runs. FINAL_CI The run of 541fd80 took 36.4 minutes and 219 CPU minutes (13049 s user and 90 s system time from `/usr/bin/time`) with three long runs sharing the machine, over the 200 CPU-minute budget. In it the loop bench spent 45 thousand of its 97 thousand time points in the quiet sleep, where the gated reference source still set a breakpoint at every edge, and each loop run took about 30 minutes. The reference source now ends its pulses before the sleep (doc/notes/loop-bench-time.md). Most of the time goes to the three loop runs and the 16-sample period run (about 60 CPU minutes), then the pump and lock-window benches (about 21 and 15 CPU minutes over three corners).
+This is what CI runs. On commit 03452ab it took 28.7 minutes on 8 cores and 176.7 CPU minutes (10520 s user and 79 s system time of the whole run from `/usr/bin/time`), and ended with SIGNOFF OPEN for lipclk and SIGNOFF PASS for vcdl. On two cores it should take about 90 minutes, a figure estimated from the CPU time, not measured. The run before it, of 541fd80, took 36.4 minutes and 219 CPU minutes (13049 s user and 90 s system time from `/usr/bin/time`) with three long runs sharing the machine, over the 200 CPU-minute budget. In it the loop bench spent 45 thousand of its 97 thousand time points in the quiet sleep, where the gated reference source still set a breakpoint at every edge, and each loop run took about 30 minutes. The reference source now ends its pulses before the sleep (doc/notes/loop-bench-time.md). Most of the time goes to the three loop runs and the 16-sample period run (about 60 CPU minutes), then the pump and lock-window benches (about 21 and 15 CPU minutes over three corners).
 
 The datasheet's plots are drawn from the folders that `make test` leaves, and the controller bench's parameter file is copied from a model bench run at tt:
 

@@ -35,3 +35,6 @@ The fault now names stage_ratio (limits 0.7 to 1.5), which it takes out of range
 slow. line_gain stays a row of the specification and judges the loop gain; it does not see
 this fault on the clamped cell. The patch's context was refreshed to the current
 xschem/dcell.sch and layout/vcdl.tcl, so it applies without offset or fuzz.
+
+In the CI run of 03452ab the faults check passed with all three planted faults caught, this
+one by stage_ratio.
