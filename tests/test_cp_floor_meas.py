@@ -1,8 +1,8 @@
 import os
-import re
-import subprocess
 
 import pytest
+
+import spice_deck
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 DECK = os.path.join(ROOT, "benches", "cp.sp")
@@ -36,11 +36,8 @@ echo "up_floor_delay_ns = $floorns"
 .endc
 .end
 """
-    path = tmp_path / "floor.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
-    figures = dict(re.findall(r"^(up_floor_\w+) = (\S+)$", result.stdout, re.M))
-    return float(figures["up_floor_ua"]), float(figures["up_floor_delay_ns"])
+    figures = spice_deck.figures(spice_deck.run(tmp_path, deck, timeout=60), r"up_floor_\w+")
+    return figures["up_floor_ua"], figures["up_floor_delay_ns"]
 
 
 UP = "0 0 60n 0 60.1n 1.8"

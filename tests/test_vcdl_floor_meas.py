@@ -1,8 +1,8 @@
 import os
-import re
-import subprocess
 
 import pytest
+
+import spice_deck
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 DECK = os.path.join(ROOT, "benches", "vcdl.sp")
@@ -67,11 +67,8 @@ tran 1n 10n
 .endc
 .end
 """
-    path = tmp_path / "floor.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(delay_floor_ns|line_delay_long_ns) = (\S+)$", result.stdout, re.M))
-    return {name: float(value) for name, value in figures.items()}, result.stdout
+    stdout = spice_deck.run(tmp_path, deck)
+    return spice_deck.figures(stdout, "delay_floor_ns|line_delay_long_ns"), stdout
 
 
 def test_known_delay_with_the_first_pulse_swallowed(tmp_path):
