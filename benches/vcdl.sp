@@ -72,7 +72,6 @@ let long = 100n
 let delay_vmax = 0
 let delay_v05 = 0
 let dead_v05 = 0
-let delay_long = 0
 let dead_points = 0
 let vhi = 0
 let ghi = 0
