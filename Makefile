@@ -10,10 +10,10 @@ BUILD := build
 
 BLOCKS := refin dcell vcdl dff pfd lockwin cp lf combiner
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(BLOCKS))))
-LONG_RUNS := long-crossing long-gap4 long-gap50-relock long-gap50 long-refstop long-harmonic long-wake-low
+LONG_RUNS := long-crossing long-slow-hot long-gap4 long-gap50-relock long-gap50 long-refstop long-harmonic long-wake-low
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/spice/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists rtl layout layout-png loop test clean crossings long $(LONG_RUNS) model-params datasheet-plots
+.PHONY: all setup netlists rtl layout layout-png loop test clean crossings crossings-loop long $(LONG_RUNS) model-params datasheet-plots
 
 all: netlists rtl layout
 
@@ -91,6 +91,10 @@ test: all
 crossings: all
 	python3 benches/crossings.py --jobs 4
 
+# The core loop with nominal devices at every crossing of supply and temperature (doc/crossings-loop.md)
+crossings-loop: all
+	python3 benches/crossings.py --loop --jobs 6
+
 # The period bench with four seeds of 16 mismatch samples on the extracted line
 MISMATCH_SEEDS := 1 2 3 4
 
@@ -111,6 +115,11 @@ long: $(LONG_RUNS)
 long-crossing: all
 	@mkdir -p $(BUILD)/long
 	$(SWEEP) loop --corner fast_low_supply -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
+
+# slow transistors hot at low supply, where the detector and pump's equal-edge offset was largest
+long-slow-hot: all
+	@mkdir -p $(BUILD)/long
+	$(SWEEP) loop --corner slow_hot -D case=$@ 2>&1 | tee $(BUILD)/long/$@.log
 
 # The gap and wake runs print relocked, relock_ns (from the reference's return or the wake
 # to clk_ready) and early_rises. Only long-gap50 pulses por_n.

@@ -31,6 +31,7 @@ def figures(columns, vdd):
         "period_dev_ps": abs(m.worst_deviation(periods, 2.5e-9)) * 1e12,
         "fout_mhz": (len(out) - 1) / (out[-1] - out[0]) / 1e6,
         "phase_error_ps": max(abs(error) for error in errors) * 1e12,
+        "phase_error_mean_ps": sum(errors) / len(errors) * 1e12,
         "vctrl_lock_v": m.average(time, columns["v(xcore.vctrl)"], start, stop),
     }
 

@@ -46,6 +46,14 @@ def test_known_answers_both_orders():
         assert result["vctrl_lock_v"] == pytest.approx(0.75)
 
 
+def test_mean_keeps_the_sign():
+    early = period_post.figures(synthetic((2.5e-9,), -18e-12), VDD)
+    late = period_post.figures(synthetic((2.5e-9,), 25e-12), VDD)
+    assert early["phase_error_mean_ps"] == pytest.approx(-18, abs=0.5)
+    assert late["phase_error_mean_ps"] == pytest.approx(25, abs=0.5)
+    assert late["phase_error_ps"] == pytest.approx(25, abs=0.5)
+
+
 def test_short_record_fails():
     with pytest.raises(m.MeasureError):
         period_post.figures(synthetic((2.5e-9,), 0.0, stop=80e-9), VDD)
