@@ -32,19 +32,19 @@ C {lab_pin.sym} 320 250 0 1 {name=l10 lab=ra1}
 C {lab_pin.sym} 320 190 0 1 {name=l11 lab=vdda}
 C {lab_pin.sym} 320 220 0 1 {name=l12 lab=vdda}
 T {enable, copies the output stack} 340 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 220 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 220 0 0 {name=M4 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 220 0 0 {name=l13 lab=vssa}
 C {lab_pin.sym} 620 250 0 1 {name=l14 lab=ra2}
 C {lab_pin.sym} 620 190 0 1 {name=l15 lab=ra1}
 C {lab_pin.sym} 620 220 0 1 {name=l16 lab=vdda}
 T {dummy switch, always on, copies the output stack} 640 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=M5 L=0.35 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 220 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 920 250 0 1 {name=l18 lab=ra3}
 C {lab_pin.sym} 920 190 0 1 {name=l19 lab=ra2}
 C {lab_pin.sym} 920 220 0 1 {name=l20 lab=vdda}
 T {copy of the up source} 940 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 220 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 220 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 220 0 0 {name=l21 lab=vbpc}
 C {lab_pin.sym} 1220 250 0 1 {name=l22 lab=vbp}
 C {lab_pin.sym} 1220 190 0 1 {name=l23 lab=ra3}
@@ -69,19 +69,19 @@ C {lab_pin.sym} 320 470 0 1 {name=l34 lab=rb1}
 C {lab_pin.sym} 320 410 0 1 {name=l35 lab=vdda}
 C {lab_pin.sym} 320 440 0 1 {name=l36 lab=vdda}
 T {enable, scaled copy} 340 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=M10 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 440 0 0 {name=l37 lab=vssa}
 C {lab_pin.sym} 620 470 0 1 {name=l38 lab=rb2}
 C {lab_pin.sym} 620 410 0 1 {name=l39 lab=rb1}
 C {lab_pin.sym} 620 440 0 1 {name=l40 lab=vdda}
 T {dummy switch, scaled copy} 640 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M11 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 440 0 0 {name=M11 L=0.35 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 440 0 0 {name=l41 lab=vbp}
 C {lab_pin.sym} 920 470 0 1 {name=l42 lab=rb3}
 C {lab_pin.sym} 920 410 0 1 {name=l43 lab=rb2}
 C {lab_pin.sym} 920 440 0 1 {name=l44 lab=vdda}
 T {scaled copy of the up source} 940 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 440 0 0 {name=M12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 440 0 0 {name=l45 lab=vbpc}
 C {lab_pin.sym} 1220 470 0 1 {name=l46 lab=vbn}
 C {lab_pin.sym} 1220 410 0 1 {name=l47 lab=rb3}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1820 410 0 1 {name=l54 lab=rb5}
 C {lab_pin.sym} 1820 470 0 1 {name=l55 lab=rb6}
 C {lab_pin.sym} 1820 440 0 1 {name=l56 lab=vssa}
 T {scaled copy of the dn source} 1840 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=M15 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=M15 L=0.15 W=2.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 440 0 0 {name=l57 lab=vdda}
 C {lab_pin.sym} 2120 410 0 1 {name=l58 lab=rb6}
 C {lab_pin.sym} 2120 470 0 1 {name=l59 lab=rb7}
@@ -180,30 +180,30 @@ C {lab_pin.sym} 320 1130 0 1 {name=l106 lab=u1}
 C {lab_pin.sym} 320 1070 0 1 {name=l107 lab=vdda}
 C {lab_pin.sym} 320 1100 0 1 {name=l108 lab=vdda}
 T {enable, wide for low drop} 340 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M28 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=M28 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1100 0 0 {name=l109 lab=upb}
 C {lab_pin.sym} 620 1130 0 1 {name=l110 lab=us}
 C {lab_pin.sym} 620 1070 0 1 {name=l111 lab=u1}
 C {lab_pin.sym} 620 1100 0 1 {name=l112 lab=vdda}
-T {switch at the source} 640 1140 0 0 0.15 0.15 {}
+T {switch at the source, narrower than dn for equal charge} 640 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 1100 0 0 {name=l113 lab=up}
 C {lab_pin.sym} 920 1130 0 1 {name=l114 lab=us}
 C {lab_pin.sym} 920 1070 0 1 {name=l115 lab=us}
 C {lab_pin.sym} 920 1100 0 1 {name=l116 lab=vdda}
-T {dummy, cancels the switch's gate charge} 940 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=M30 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dummy, takes back part of the switch gate charge; its width is part of the balance} 940 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=M30 L=0.35 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1100 0 0 {name=l117 lab=vbp}
 C {lab_pin.sym} 1220 1130 0 1 {name=l118 lab=uc}
 C {lab_pin.sym} 1220 1070 0 1 {name=l119 lab=us}
 C {lab_pin.sym} 1220 1100 0 1 {name=l120 lab=vdda}
-T {up source, short L} 1240 1140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=M31 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {up source, short L; with the switches and dummies it sets the equal-edge charge} 1240 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1100 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1100 0 0 {name=l121 lab=vbpc}
 C {lab_pin.sym} 1520 1130 0 1 {name=l122 lab=vctrl}
 C {lab_pin.sym} 1520 1070 0 1 {name=l123 lab=uc}
 C {lab_pin.sym} 1520 1100 0 1 {name=l124 lab=vdda}
-T {up cascode} 1540 1140 0 0 0.15 0.15 {}
+T {up cascode, L 0.15: it runs in triode at low supply, where a long channel added its charge to every pulse} 1540 1140 0 0 0.15 0.15 {}
 T {dn output} 0 1320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1320 0 0 {name=M32 L=0.5 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1320 0 0 {name=l125 lab=vbnc}
@@ -216,19 +216,19 @@ C {lab_pin.sym} 580 1320 0 0 {name=l129 lab=vbn}
 C {lab_pin.sym} 620 1290 0 1 {name=l130 lab=dc}
 C {lab_pin.sym} 620 1350 0 1 {name=l131 lab=ds}
 C {lab_pin.sym} 620 1320 0 1 {name=l132 lab=vssa}
-T {dn source, short L, sized for equal charge after opening} 640 1360 0 0 0.15 0.15 {}
+T {dn source, short L} 640 1360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=M34 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 1320 0 0 {name=l133 lab=dnb}
 C {lab_pin.sym} 920 1290 0 1 {name=l134 lab=ds}
 C {lab_pin.sym} 920 1350 0 1 {name=l135 lab=ds}
 C {lab_pin.sym} 920 1320 0 1 {name=l136 lab=vssa}
-T {dummy, cancels the switch's gate charge} 940 1360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=M35 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {dummy, takes back part of the switch gate charge; its width is part of the balance} 940 1360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1320 0 0 {name=M35 L=0.15 W=2.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 1320 0 0 {name=l137 lab=dn}
 C {lab_pin.sym} 1220 1290 0 1 {name=l138 lab=ds}
 C {lab_pin.sym} 1220 1350 0 1 {name=l139 lab=d1}
 C {lab_pin.sym} 1220 1320 0 1 {name=l140 lab=vssa}
-T {switch at the source} 1240 1360 0 0 0.15 0.15 {}
+T {switch at the source, wider than up for equal charge} 1240 1360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1320 0 0 {name=M36 L=0.15 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1320 0 0 {name=l141 lab=en}
 C {lab_pin.sym} 1520 1290 0 1 {name=l142 lab=d1}

@@ -72,25 +72,25 @@ C {lab_pin.sym} 920 250 0 1 {name=l39 lab=rst}
 C {lab_pin.sym} 920 190 0 1 {name=l40 lab=ap}
 C {lab_pin.sym} 920 220 0 1 {name=l41 lab=vdda}
 T {weak, holds the reset until both flops have settled} 940 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=M6 L=0.15 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 220 0 0 {name=M6 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 220 0 0 {name=l42 lab=qu}
 C {lab_pin.sym} 1220 190 0 1 {name=l43 lab=rst}
 C {lab_pin.sym} 1220 250 0 1 {name=l44 lab=an}
 C {lab_pin.sym} 1220 220 0 1 {name=l45 lab=vssa}
-T {sets the reset pulse with the flops, 1.7 centres it in 120 to 200 ps} 1240 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M7 L=0.15 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sets the reset pulse with the flops, 1.4 centres it in 120 to 200 ps} 1240 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 220 0 0 {name=M7 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 220 0 0 {name=l46 lab=qd}
 C {lab_pin.sym} 1520 190 0 1 {name=l47 lab=an}
 C {lab_pin.sym} 1520 250 0 1 {name=l48 lab=vssa}
 C {lab_pin.sym} 1520 220 0 1 {name=l49 lab=vssa}
-T {sets the reset pulse with the flops, 1.7 centres it in 120 to 200 ps} 1540 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M8 L=0.15 W=1.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sets the reset pulse with the flops, 1.4 centres it in 120 to 200 ps} 1540 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M8 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 220 0 0 {name=l50 lab=armedb}
 C {lab_pin.sym} 1820 190 0 1 {name=l51 lab=rst}
 C {lab_pin.sym} 1820 250 0 1 {name=l52 lab=vssa}
 C {lab_pin.sym} 1820 220 0 1 {name=l53 lab=vssa}
-T {sets the reset pulse with the flops, 1.7 centres it in 120 to 200 ps} 1840 260 0 0 0.15 0.15 {}
-T {outputs, the pass gate matches one inverter delay} 0 440 0 0 0.25 0.25 {}
+T {sets the reset pulse with the flops, 1.4 centres it in 120 to 200 ps} 1840 260 0 0 0.15 0.15 {}
+T {outputs, each complement one inverter after its output} 0 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 440 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 440 0 0 {name=l54 lab=qu}
 C {lab_pin.sym} 320 470 0 1 {name=l55 lab=qu1}
@@ -108,37 +108,25 @@ C {lab_pin.sym} 880 440 0 0 {name=l62 lab=qu1}
 C {lab_pin.sym} 920 470 0 1 {name=l63 lab=up}
 C {lab_pin.sym} 920 410 0 1 {name=l64 lab=vdda}
 C {lab_pin.sym} 920 440 0 1 {name=l65 lab=vdda}
-T {drives the pump switch, L 0.18: off in sleep} 940 480 0 0 0.15 0.15 {}
+T {drives up, L 0.18: off in sleep} 940 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 440 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 440 0 0 {name=l66 lab=qu1}
 C {lab_pin.sym} 1220 410 0 1 {name=l67 lab=up}
 C {lab_pin.sym} 1220 470 0 1 {name=l68 lab=vssa}
 C {lab_pin.sym} 1220 440 0 1 {name=l69 lab=vssa}
-T {drives the pump switch} 1240 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 440 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 440 0 0 {name=l70 lab=vdda}
-C {lab_pin.sym} 1520 410 0 1 {name=l71 lab=qu2}
-C {lab_pin.sym} 1520 470 0 1 {name=l72 lab=qu}
-C {lab_pin.sym} 1520 440 0 1 {name=l73 lab=vssa}
-T {always on, matches the inverter} 1540 480 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 440 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 440 0 0 {name=l74 lab=vssa}
-C {lab_pin.sym} 1820 470 0 1 {name=l75 lab=qu2}
-C {lab_pin.sym} 1820 410 0 1 {name=l76 lab=qu}
-C {lab_pin.sym} 1820 440 0 1 {name=l77 lab=vdda}
-T {always on, matches the inverter} 1840 480 0 0 0.15 0.15 {}
+T {drives up} 1240 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 440 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 440 0 0 {name=l78 lab=qu2}
+C {lab_pin.sym} 2080 440 0 0 {name=l78 lab=up}
 C {lab_pin.sym} 2120 470 0 1 {name=l79 lab=upb}
 C {lab_pin.sym} 2120 410 0 1 {name=l80 lab=vdda}
 C {lab_pin.sym} 2120 440 0 1 {name=l81 lab=vdda}
-T {drives the pump switch} 2140 480 0 0 0.15 0.15 {}
+T {upb inverts up itself: a pass-gate path from qu moved the up switch window by 50 ps from -40 to 85 C at slow} 2140 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 440 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 440 0 0 {name=l82 lab=qu2}
+C {lab_pin.sym} 2380 440 0 0 {name=l82 lab=up}
 C {lab_pin.sym} 2420 410 0 1 {name=l83 lab=upb}
 C {lab_pin.sym} 2420 470 0 1 {name=l84 lab=vssa}
 C {lab_pin.sym} 2420 440 0 1 {name=l85 lab=vssa}
-T {drives the pump switch} 2440 480 0 0 0.15 0.15 {}
+T {drives the up switch} 2440 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 660 0 0 {name=l86 lab=qd}
 C {lab_pin.sym} 20 690 0 1 {name=l87 lab=qd1}
@@ -156,37 +144,25 @@ C {lab_pin.sym} 580 660 0 0 {name=l94 lab=qd1}
 C {lab_pin.sym} 620 690 0 1 {name=l95 lab=dn}
 C {lab_pin.sym} 620 630 0 1 {name=l96 lab=vdda}
 C {lab_pin.sym} 620 660 0 1 {name=l97 lab=vdda}
-T {drives the pump switch, L 0.18: off in sleep} 640 700 0 0 0.15 0.15 {}
+T {drives the dn switch, L 0.18: off in sleep} 640 700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 660 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 660 0 0 {name=l98 lab=qd1}
 C {lab_pin.sym} 920 630 0 1 {name=l99 lab=dn}
 C {lab_pin.sym} 920 690 0 1 {name=l100 lab=vssa}
 C {lab_pin.sym} 920 660 0 1 {name=l101 lab=vssa}
-T {drives the pump switch} 940 700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 660 0 0 {name=l102 lab=vdda}
-C {lab_pin.sym} 1220 630 0 1 {name=l103 lab=qd2}
-C {lab_pin.sym} 1220 690 0 1 {name=l104 lab=qd}
-C {lab_pin.sym} 1220 660 0 1 {name=l105 lab=vssa}
-T {always on, matches the inverter} 1240 700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 660 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 660 0 0 {name=l106 lab=vssa}
-C {lab_pin.sym} 1520 690 0 1 {name=l107 lab=qd2}
-C {lab_pin.sym} 1520 630 0 1 {name=l108 lab=qd}
-C {lab_pin.sym} 1520 660 0 1 {name=l109 lab=vdda}
-T {always on, matches the inverter} 1540 700 0 0 0.15 0.15 {}
+T {drives the dn switch} 940 700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 660 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 660 0 0 {name=l110 lab=qd2}
+C {lab_pin.sym} 1780 660 0 0 {name=l110 lab=dn}
 C {lab_pin.sym} 1820 690 0 1 {name=l111 lab=dnb}
 C {lab_pin.sym} 1820 630 0 1 {name=l112 lab=vdda}
 C {lab_pin.sym} 1820 660 0 1 {name=l113 lab=vdda}
-T {drives the pump switch} 1840 700 0 0 0.15 0.15 {}
+T {dnb inverts dn, as upb does up} 1840 700 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 660 0 0 {name=l114 lab=qd2}
+C {lab_pin.sym} 2080 660 0 0 {name=l114 lab=dn}
 C {lab_pin.sym} 2120 630 0 1 {name=l115 lab=dnb}
 C {lab_pin.sym} 2120 690 0 1 {name=l116 lab=vssa}
 C {lab_pin.sym} 2120 660 0 1 {name=l117 lab=vssa}
-T {drives the pump switch} 2140 700 0 0 0.15 0.15 {}
+T {drives the dn dummy} 2140 700 0 0 0.15 0.15 {}
 T {flop clocks, ref held back against the pump offset} 0 1020 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=M25 L=0.18 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1100 0 0 {name=l201 lab=ref}
