@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Findings 1 to 14 come from the first review and R1 to R3 from the second. V1 to V9 come from the review of the first transistor version, W1 to W4 from the review of its planned repairs, and X1 to X8 from the review of the third version. The status of 1 to 14 and R1 to R3 gives what the bench showed on the schematics of the first version. The status of V1 to W4 gives the figures of the second version, with vcdl drawn and extracted wherever the bench includes the line, from `signoff sim signoff/lipclk.toml BENCH --corner C` at tt, slow and fast unless another run is named.
+The plan was reviewed twice before design work, by reading and arithmetic only. Each row below is a failing case that the review showed, what it did to the plan, the fix that is now part of the design, and the bench or run that covers it. Findings 1 to 14 come from the first review and R1 to R3 from the second. V1 to V9 come from the review of the first transistor version, W1 to W4 from the review of its planned repairs, X1 to X8 from the review of the third version, and X9 from a loop run at a crossing that CI does not cover. The status of 1 to 14 and R1 to R3 gives what the bench showed on the schematics of the first version. The status of V1 to W4 gives the figures of the second version, with vcdl drawn and extracted wherever the bench includes the line, from `signoff sim signoff/lipclk.toml BENCH --corner C` at tt, slow and fast unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -210,13 +210,13 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - blocks the release
      - Starving PMOS pair at four times the area (4/0.5 and 2/0.5), tap buffers' input stages at 2.52/0.25 and 1.26/0.25.
      - period bench, 16 samples at tt in CI; make long-mismatch with 64 samples.
-     - partly met: period_deviation met in CI at 116.6 ps worst of 16, and every one of 64 samples under 200 ps (worst 154.0 ps, make long-mismatch); the per-sample sigma of the worst output period is 30.3 ps against 30 ps, and the static phase error under mismatch missed, 43.5 ps worst of 16 in CI (both in signoff/pending)
+     - partly met: period_deviation met at 123.6 ps worst of 16 (period bench on 583094f), and every one of 64 samples under 200 ps on an earlier pump (worst 154.0 ps, make long-mismatch); the per-sample sigma of the worst output period was 30.3 ps there against 30 ps, and the static phase error under mismatch misses, 52.0 ps worst of 16 on 583094f (both in signoff/pending)
    * - X4
      - The static phase error rests on pump parasitics that were never estimated, and the loop at ff, 1.62 V, 85 C reads a mean of -20.8 ps.
      - margin at low supply
      - Not yet made. The pump is to be drawn and the skew re-centred on it, or both tails given equal time constants.
      - cp bench at three corners and at the crossing; loop at the crossing.
-     - open, planned for the next version: pump_offset met at tt, slow and fast on the clamped line with the skew unchanged; the loop at ff, 1.62 V, 85 C gives 24.7 ps (mean -24.2 ps, make long-crossing), and the cp bench there reads an equal-edge offset of 29.7 ps (make crossings, bfdf6da)
+     - open, planned for the next version: pump_offset met at tt, slow and fast on 583094f; the loop at ff, 1.62 V, 85 C gives 5.3 ps (make long-crossing) and the cp bench there 1.7 ps (make crossings), both on the schematics of the pump and detector
    * - X5
      - 27.3 fF of vctrl's wiring coupled to en, so every sleep entry stepped vctrl by -16 to -34 mV.
      - degrades relock
@@ -241,3 +241,9 @@ The plan was reviewed twice before design work, by reading and arithmetic only. 
      - vbp is reset through the diode to about VDD - \|Vtp\|, held there by a small vctrl copy (M18), and the branch is timed by the stage's own output (M17). The local inverse is 1.08/0.15.
      - vcdl bench (stage_ratio, dead_time, line_power, line_delay_short_end) and idle bench (idle_dependence, first_low_phase) at every corner on the extracted line.
      - partly met: P/N 1.065, 1.479 and 0.707 and dead time 0 % at tt, slow and fast; idle dependence 4.9, 6.3 and 1.9 ps; line power 388 uW at tt against 330 uW and the short end 5.73 ns at slow against 5 ns are missed and listed in signoff/pending (doc/notes/line-vbp-clamp.md)
+   * - X9
+     - ss, 1.62 V, 85 C: static phase error 50.8 ps, from upb's pass-gate path and a triode up cascode.
+     - blocks phase error
+     - upb, dnb inverted from up, dn; up cascode L 0.15; pump re-sized.
+     - make long-slow-hot, crossings-loop.
+     - met: 26.1 ps

@@ -19,26 +19,28 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operatin
 
 ## Results
 
-The loop's figures come from `bash .ci/run` on a clean clone of commit 03452ab, which runs `signoff sim`'s benches at every corner. Each corner's column is the loop bench (benches/loop.sp): cold lock from power-on reset with the filter at 0 V, a sleep of at least 20 us with the reference running for its first 1.2 us, wake and relock. vcdl is simulated as drawn and extracted (signoff extracts build/layout/vcdl.gds), and every other block from its schematic. tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C, fast is ff at 1.98 V and 85 C. signoff/pending lists what is not met yet.
+The loop's figures come from the loop bench (benches/loop.sp) run at each corner on commit 583094f with `signoff sim signoff/lipclk.toml loop --corner C`, and the last column from `make long-slow-hot` on the same commit. Each run is a cold lock from power-on reset with the filter at 0 V, a sleep of at least 20 us with the reference running for its first 1.2 us, wake and relock. vcdl is simulated as drawn and extracted (signoff extracts build/layout/vcdl.gds), and every other block from its schematic. tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C, fast is ff at 1.98 V and 85 C, and slow_hot is ss at 1.62 V and 85 C with the passives high, the crossing where the static phase error is largest. signoff/pending lists what is not met yet.
 
-| Figure | Specification | tt | slow | fast |
-|---|---|---|---|---|
-| Output frequency after cold lock | 399 to 401 MHz | 399.87 MHz | 399.87 MHz | 400.01 MHz |
-| Cold lock, por_n to clk_ready | at most 800 ns | 372.5 ns | 592.9 ns | 322.3 ns |
-| Relock after sleep, wake to clk_ready | at most 300 ns | 143.2 ns | 143.7 ns | 143.1 ns |
-| Static phase error at the detector, worst | at most 40 ps | 4.4 ps | 10.1 ps | 4.4 ps |
-| Active power, vdda of lipclk_core | at most 1.2 mW at tt (stretch 0.8 mW) | 0.83 mW | 0.60 mW | 1.25 mW |
-| Clock buffer power, on its own supply | printed beside it | 0.19 mW | 0.15 mW | 0.23 mW |
-| Sleep current, vdda of lipclk_core, reference running | at most 2 uA at fast | 0.0054 uA | 0.0052 uA | 0.106 uA |
-| Sleep current, vdda of lipclk_core, reference stopped | printed beside it | 0.0012 uA | 0.0009 uA | 0.095 uA |
-| Vctrl at lock | 0.50 V to VDD - 0.65 V | 0.879 V | 0.948 V | 0.851 V |
-| Vctrl step at sleep entry, and its return after wake | printed | -7.5, +2.8 mV | -1.3, -1.5 mV | -13.2, +6.0 mV |
-| Vctrl drift over the sleep | upward | +1.05 mV | +0.85 mV | +1.77 mV |
-| Worst output period against 2.5 ns, nominal devices | printed | 31 ps | 37 ps | 46 ps |
+| Figure | Specification | tt | slow | fast | slow_hot |
+|---|---|---|---|---|---|
+| Output frequency after cold lock | 399 to 401 MHz | 399.89 MHz | 399.87 MHz | 400.01 MHz | 399.82 MHz |
+| Cold lock, por_n to clk_ready | at most 800 ns | 342.5 ns | 533.0 ns | 312.3 ns | 532.9 ns |
+| Relock after sleep, wake to clk_ready | at most 300 ns | 143.2 ns | 143.7 ns | 143.1 ns | 143.7 ns |
+| Static phase error at the detector, worst (mean) | at most 40 ps | 10.5 ps (+10.3) | 11.9 ps (+11.3) | 3.1 ps (-2.6) | 26.1 ps (+25.4) |
+| Active power, vdda of lipclk_core | at most 1.2 mW at tt (stretch 0.8 mW) | 0.83 mW | 0.61 mW | 1.24 mW | 0.66 mW |
+| Clock buffer power, on its own supply | printed beside it | 0.19 mW | 0.15 mW | 0.23 mW | 0.15 mW |
+| Sleep current, vdda of lipclk_core, reference running | at most 2 uA at fast | 0.0057 uA | 0.0054 uA | 0.107 uA | 0.0091 uA |
+| Sleep current, vdda of lipclk_core, reference stopped | printed beside it | 0.0012 uA | 0.0009 uA | 0.095 uA | 0.0028 uA |
+| Vctrl at lock | 0.50 V to VDD - 0.65 V | 0.878 V | 0.948 V | 0.851 V | 0.913 V |
+| Vctrl step at sleep entry, and its return after wake | printed | -7.8, +3.2 mV | -1.8, -1.0 mV | -13.5, +6.0 mV | -5.7, +1.3 mV |
+| Vctrl drift over the sleep | upward | +1.05 mV | +0.85 mV | +1.77 mV | +1.14 mV |
+| Worst output period against 2.5 ns, nominal devices | printed | 36 ps | 38 ps | 49 ps | 55 ps |
+
+A positive mean phase error means that d8b comes late. The core loop, started near lock with nominal devices, stays within 27.4 ps at every crossing of the supply and temperature ranges with typical, slow and fast transistors (doc/crossings-loop.md, `make crossings-loop`).
 
 The controller's own sleep current on vddd with the reference running is 13.2 uA at fast (ctrl_leakage bench, below), which the next version removes by gating its whole clock.
 
-The period bench runs 16 mismatch samples at tt on the extracted line, with mismatch in every block. In the same CI run it gave an output period deviation of at most 116.6 ps against 200 ps and a static phase error of at most 43.5 ps against 40 ps, which is listed in signoff/pending. `make long-mismatch` runs four seeds of 16 (doc/long-runs.md). The block benches' figures are in signoff's table after `make test`. The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, on the clamped line), and the long loop runs (reference gaps without por_n, a harmonic wake, a wake from vctrl held at 0.3 V and the low-supply crossing) are in doc/long-runs.md (`make -k long`), with the model's replays beside them (`make model-long`).
+The period bench runs 16 mismatch samples at tt on the extracted line, with mismatch in every block. On commit 583094f (`signoff sim signoff/lipclk.toml period --corner tt`) it gave an output period deviation of at most 123.6 ps against 200 ps and a static phase error of at most 52.0 ps against 40 ps, which is listed in signoff/pending. `make long-mismatch` runs four seeds of 16 (doc/long-runs.md, recorded on an earlier pump). The block benches' figures are in signoff's table after `make test`. The crossings of the supply, temperature and process ranges are in doc/crossings.md (`make crossings`, on 583094f), and the long loop runs (reference gaps without por_n, a harmonic wake, a wake from vctrl held at 0.3 V and the low-supply crossings) are in doc/long-runs.md (`make -k long`), with the model's replays beside them (`make model-long`).
 
 ## Delay line layout
 
@@ -68,20 +70,20 @@ The power figures come from OpenSTA's report, with the clock gate disabled in th
 
 ## Real-number model
 
-model/lipclk_model.sv is a timed real-number SystemVerilog model of the analog core, run in Icarus with the controller RTL as it is. The model bench (model/run_model.py) first runs five small ngspice decks on the same netlists at the bench's corner (model/extract.py: line delay, pump and preset currents, held-Vctrl leakage, detector offset and reset pulse, lock window, capacitance and sleep steps on vctrl) and writes the model's parameter file. It then runs the cold lock, a thousand 20 us sleeps with sleep raised at eight phases of the reference, and sleeps up to 10 ms. doc/model.md describes the model and doc/model-parameters.md its parameters.
+model/lipclk_model.sv is a timed real-number SystemVerilog model of the analog core, run in Icarus with the controller RTL as it is. The model bench (model/run_model.py, `signoff sim signoff/lipclk.toml model --corner C`) first runs five small ngspice decks on the same netlists at the bench's corner (model/extract.py: line delay, pump and preset currents, held-Vctrl leakage, detector offset and reset pulse, lock window, capacitance and sleep steps on vctrl) and writes the model's parameter file. It then runs the cold lock, a thousand 20 us sleeps with sleep raised at eight phases of the reference, and sleeps up to 10 ms. doc/model.md describes the model and doc/model-parameters.md its parameters.
 
-| Figure (model bench, CI run of 03452ab) | tt | slow | fast | Transistors, tt |
+| Figure (model bench on 583094f) | tt | slow | fast | Transistors, tt |
 |---|---|---|---|---|
-| Cold lock | 382.3 ns | 632.7 ns | 332.2 ns | 372.5 ns |
+| Cold lock | 352.3 ns | 552.7 ns | 322.2 ns | 342.5 ns |
 | Worst relock over 1000 sleeps of 20 us | 145.3 ns | 145.7 ns | 145.2 ns | 143.2 ns |
-| Worst time from the reference's return to clk_ready, gaps of 1 to 1000 periods at 8 phases (bound 2000 ns) | 759.7 ns | 1010.1 ns | 979.6 ns | |
-| Worst time from wake to clk_ready, vctrl held from 0.3 V to VDD (bound 2000 ns) | 1425.3 ns | 2085.7 ns | 655.2 ns | |
+| Worst time from the reference's return to clk_ready, gaps of 1 to 1000 periods at 8 phases (bound 2000 ns) | 759.7 ns | 1000.0 ns | 969.6 ns | |
+| Worst time from wake to clk_ready, vctrl held from 0.3 V to VDD (bound 2000 ns) | 1025.3 ns | 2115.7 ns | 645.2 ns | |
 | Early clk_ready rises over all of these | 0 | 0 | 0 | |
-| Loop gain Kd Icp / C | 0.39 | 0.19 | 0.46 | |
+| Loop gain Kd Icp / C | 0.40 | 0.22 | 0.46 | |
 
-The wake record misses its 2000 ns bound at slow, where the up floor lifts vctrl from 0.3 V to the line's floor slowly, and is listed in signoff/pending. The same wake on transistors (`make long-wake-low`) relocked in 2014 ns.
+The wake record misses its 2000 ns bound at slow, where the up floor lifts vctrl from 0.3 V to the line's floor slowly, and is listed in signoff/pending. The same wake on transistors (`make long-wake-low`, on an earlier pump) relocked in 2014 ns.
 
-The controller bench (tb/ctrl_model_tb.sv, `make -s -C tb ctrl_model`) runs the controller around the model on model/params_tt.txt, the model bench's own file at tt, through cold start, wakes at eight phases, sleeps during qualification and during the first preset, power-up in sleep, forced wide samples and gaps in the reference. It printed failures = 0 in the CI run of 03452ab.
+The controller bench (tb/ctrl_model_tb.sv, `make -s -C tb ctrl_model`) runs the controller around the model on model/params_tt.txt, the model bench's own file at tt, through cold start, wakes at eight phases, sleeps during qualification and during the first preset, power-up in sleep, forced wide samples and gaps in the reference. On the parameter file of 583094f it printed failures = 0.
 
 ## Running it
 

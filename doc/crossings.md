@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's shortest bench was run once on the transistor netlists (the extracted vcdl wherever signoff/lipclk.toml gives its layout) at the crossings of the supply, temperature and process ranges with `signoff sim benches/sweeps.toml BENCH --corner CROSSING`. Slow and cold is the slow corner of every CI run, so it is not repeated here. A row marked missed is listed in signoff/pending or mended. These runs were made on commit bfdf6da.
+Each block's shortest bench was run once on the transistor netlists (the extracted vcdl wherever signoff/lipclk.toml gives its layout) at the crossings of the supply, temperature and process ranges with `signoff sim benches/sweeps.toml BENCH --corner CROSSING`. Slow and cold is the slow corner of every CI run, so it is not repeated here. A row marked missed is listed in signoff/pending or mended. These runs were made on commit 583094f.
 
 ## fast_low_supply
 
@@ -17,22 +17,22 @@ ff, 1.62 V, 85 C, resistors and capacitors low.
 | idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 5.299 | ps | met on the schematic |
 | vcdl | vcdl | lock vctrl above the lowest vctrl at which t8 still swings fully, so that short gaps in the reference leave the line working | at least 0.1 | 0.065625 | V | missed on the schematic |
 | vcdl | vcdl | t0 swings from under 10% to over 90% of VDD with the 100 MHz reference at vctrl = 0 V, so the detector sees t0 wherever vctrl is | at least 1 | 1 |  | met on the schematic |
-| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 23.428 | ns | missed on the schematic |
+| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 13.362 | ns | met on the schematic |
 | vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 0.92008 |  | met on the schematic |
 | vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 0 | % | met on the schematic |
 | vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 4.2544 | ns | met on the schematic |
-| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 23.428 | ns | met on the schematic |
+| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 13.362 | ns | met on the schematic |
 | vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.9989 | ns | met on the schematic |
 | vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 42.881 | ns/V | met on the schematic |
 | vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 335.13 | uW | missed on the schematic |
 | jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 3.3387 | ps | met on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 168.99 | ps | met on the schematic |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 163.84 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 29.687 | ps | missed on the schematic |
-| cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 1.0112 | uA | met on the schematic |
-| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 9.6571 | ns | met on the schematic |
-| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 1.3452 | % | met on the schematic |
-| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 16.703 | ns | met on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 1.7154 | ps | met on the schematic |
+| cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 1.0109 | uA | met on the schematic |
+| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 9.6853 | ns | met on the schematic |
+| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 1.2241 | % | met on the schematic |
+| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 16.624 | ns | met on the schematic |
 | lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 181.64 | ps | met on the schematic |
 | lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 174.61 | ps | met on the schematic |
 | lockwin | lockwin | wrong wide decisions over leads, lags, harmonic locks and duty | at most 0 | 0 |  | met on the schematic |
@@ -48,12 +48,12 @@ ff, 1.62 V, 85 C, resistors and capacitors low.
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.012 | ns | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0027965 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.0037292 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.014192 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.014184 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.028376 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 7.7294e-05 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 6.0326e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 8.3431e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 6.0324e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 0.014432 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.058071 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.058069 | uA | met on the schematic |
 
 ## ss_passives_low
 
@@ -68,22 +68,22 @@ ss, 1.62 V, -40 C, resistors and capacitors low.
 | idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 6.292 | ps | met on the schematic |
 | vcdl | vcdl | lock vctrl above the lowest vctrl at which t8 still swings fully, so that short gaps in the reference leave the line working | at least 0.1 | 0.0875 | V | missed on the schematic |
 | vcdl | vcdl | t0 swings from under 10% to over 90% of VDD with the 100 MHz reference at vctrl = 0 V, so the detector sees t0 wherever vctrl is | at least 1 | 1 |  | met on the schematic |
-| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 25.085 | ns | missed on the schematic |
+| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 15.027 | ns | met on the schematic |
 | vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 1.4793 |  | met on the schematic |
 | vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 0 | % | met on the schematic |
 | vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 5.7331 | ns | missed on the schematic |
-| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 25.085 | ns | met on the schematic |
+| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 15.027 | ns | met on the schematic |
 | vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.9992 | ns | met on the schematic |
 | vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 34.534 | ns/V | met on the schematic |
 | vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 278.8 | uW | met on the schematic |
 | jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 1.9631 | ps | met on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 188.07 | ps | met on the schematic |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 183.83 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -0.98545 | ps | met on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 4.7763 | ps | met on the schematic |
 | cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 0.70641 | uA | met on the schematic |
-| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 9.4834 | ns | met on the schematic |
-| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | -0.51693 | % | met on the schematic |
-| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 22.828 | ns | met on the schematic |
+| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 9.5227 | ns | met on the schematic |
+| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | -0.53435 | % | met on the schematic |
+| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 22.742 | ns | met on the schematic |
 | lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 202.73 | ps | met on the schematic |
 | lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 188.67 | ps | met on the schematic |
 | lockwin | lockwin | wrong wide decisions over leads, lags, harmonic locks and duty | at most 0 | 0 |  | met on the schematic |
@@ -99,12 +99,12 @@ ss, 1.62 V, -40 C, resistors and capacitors low.
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.044 | ns | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.00506 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.00016444 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.00010318 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 9.6701e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.00021908 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 1.954e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 1.9717e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 2.3882e-06 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 8.2709e-05 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | -0.0044686 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | -0.0044749 | uA | met on the schematic |
 
 ## ff_passives_high
 
@@ -119,22 +119,22 @@ ff, 1.98 V, 85 C, resistors and capacitors high.
 | idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 1.945 | ps | met on the schematic |
 | vcdl | vcdl | lock vctrl above the lowest vctrl at which t8 still swings fully, so that short gaps in the reference leave the line working | at least 0.1 | 0.065625 | V | missed on the schematic |
 | vcdl | vcdl | t0 swings from under 10% to over 90% of VDD with the 100 MHz reference at vctrl = 0 V, so the detector sees t0 wherever vctrl is | at least 1 | 1 |  | met on the schematic |
-| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 23.908 | ns | missed on the schematic |
+| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 13.794 | ns | met on the schematic |
 | vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 0.70726 |  | met on the schematic |
 | vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 0 | % | met on the schematic |
 | vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 2.9852 | ns | met on the schematic |
-| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 23.908 | ns | met on the schematic |
+| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 13.794 | ns | met on the schematic |
 | vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.9996 | ns | met on the schematic |
 | vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 47.451 | ns/V | met on the schematic |
 | vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 690.11 | uW | missed on the schematic |
 | jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 3.3732 | ps | met on the schematic (stretch) |
-| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 121.54 | ps | met on the schematic |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 121.59 | ps | met on the schematic |
 | pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
-| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -1.5177 | ps | met on the schematic |
-| cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 2.1325 | uA | met on the schematic |
-| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 8.1507 | ns | met on the schematic |
-| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 5.2596 | % | met on the schematic |
-| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 16.139 | ns | met on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | 1.6108 | ps | met on the schematic |
+| cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 2.1321 | uA | met on the schematic |
+| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 8.217 | ns | met on the schematic |
+| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | 5.2724 | % | met on the schematic |
+| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 16.062 | ns | met on the schematic |
 | lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 130.08 | ps | met on the schematic |
 | lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 125.39 | ps | met on the schematic |
 | lockwin | lockwin | wrong wide decisions over leads, lags, harmonic locks and duty | at most 0 | 0 |  | met on the schematic |
@@ -150,9 +150,60 @@ ff, 1.98 V, 85 C, resistors and capacitors high.
 | ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.008 | ns | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0064896 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.0056657 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.022168 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.022158 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.043857 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 8.6433e-05 | uA | met on the schematic |
-| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 8.665e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 9.5547e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 8.6649e-05 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 0.02289 | uA | met on the schematic |
 | sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | 0.088263 | uA | met on the schematic |
+
+## slow_hot
+
+ss, 1.62 V, 85 C, resistors and capacitors high.
+
+| Bench | Blocks | Row | Limit | Value | Unit | Status |
+|---|---|---|---|---|---|---|
+| idle | refin and vcdl | vdda current of refin and vcdl in sleep, their share of the power-down current | at most 0.8 | 0.00040495 | uA | met on the schematic |
+| idle | refin and vcdl | largest excursion of line_in while run changes with ref high | at most 0.3 | 0.06035 | V | met on the schematic |
+| idle | refin and vcdl | first low phase of the line after a restart | at least 4, at most 6 | 4.6385 | ns | met on the schematic |
+| idle | refin and vcdl | first t8 edge after any stop against a line that never stopped | at least -20, at most 20 | 72.229 | ps | missed on the schematic (stretch) |
+| idle | refin and vcdl | t8 delay after 20 us idle minus after 10 ns idle | at least -20, at most 20 | 5.985 | ps | met on the schematic |
+| vcdl | vcdl | lock vctrl above the lowest vctrl at which t8 still swings fully, so that short gaps in the reference leave the line working | at least 0.1 | 0.054688 | V | missed on the schematic |
+| vcdl | vcdl | t0 swings from under 10% to over 90% of VDD with the 100 MHz reference at vctrl = 0 V, so the detector sees t0 wherever vctrl is | at least 1 | 0 |  | missed on the schematic |
+| vcdl | vcdl | t0 to t8 delay with the 100 MHz reference at the lowest vctrl where t8 still swings fully, under two periods so that a revived line locks at one | at most 20 | 11.625 | ns | met on the schematic |
+| vcdl | vcdl | pull-up over pull-down stage delay at the 10 ns line | at least 0.7, at most 1.5 | 1.1191 |  | met on the schematic |
+| vcdl | vcdl | pull-up dead time C_vbp \|Vtp\| / I_branch, from the branch turning on to vbp at \|Vtp\|, as a share of P | at most 30 | 0 | % | met on the schematic |
+| vcdl | vcdl | line delay t0 to t8 at vctrl = VDD | at least 1, at most 5 | 5.9881 | ns | missed on the schematic |
+| vcdl | vcdl | longest t0 to t8 delay with the 100 MHz reference over vctrl from 0.5 V to VDD where t8 still swings fully, beyond the lock point | at least 12.5 | 11.625 | ns | missed on the schematic |
+| vcdl | vcdl | line delay at the vctrl that the vcdl bench's search found | at least 9.98, at most 10.02 | 9.9992 | ns | met on the schematic |
+| vcdl | vcdl | line delay slope near lock, which sets the loop gain with the pump | at least 30, at most 80 | 26.803 | ns/V | missed on the schematic |
+| vcdl | vcdl | line switching, tap buffers and bias branches at lock | at most 330 | 301.71 | uW | met on the schematic |
+| jitter | dcell | rms period jitter, an estimate from .noise of the delay stage | at most 5 | 2.5126 | ps | met on the schematic (stretch) |
+| pfd | pfd and dff | detector reset pulse | at least 120, at most 200 | 198.82 | ps | met on the schematic |
+| pfd | pfd and dff | the first pulse after arming is a DN | at least 1 | 1 |  | met on the schematic |
+| cp | cp and lf | pump charge per cycle over Icp, equal edges, worst of three vctrl points | at least -8, at most 8 | -12.501 | ps | missed on the schematic |
+| cp | cp and lf | up current with UP held and vctrl at 0.3 V, the floor that lifts vctrl back from the depth of a long reference gap | at least 0.25 | 0.73154 | uA | met on the schematic |
+| cp | cp and lf | time from UP rising to the up floor turning on, far longer than the detector's reset pulse so that the floor never flows at lock | at least 2 | 9.5413 | ns | met on the schematic |
+| cp | cp and lf | up and down DC current mismatch, worst over the vctrl window | at least -6, at most 6 | -0.68306 | % | met on the schematic |
+| cp | cp and lf | preset charge of the filter from 0 V to VDD - 50 mV | at most 40 | 23.755 | ns | met on the schematic |
+| lockwin | lockwin | lock window, feedback leading | at least 100, at most 300 | 205.08 | ps | met on the schematic |
+| lockwin | lockwin | lock window, feedback lagging | at least 100, at most 300 | 195.7 | ps | met on the schematic |
+| lockwin | lockwin | wrong wide decisions over leads, lags, harmonic locks and duty | at most 0 | 0 |  | met on the schematic |
+| lockwin | lockwin | quiet wide decisions with t8b held low, held high, and held high then restarted at lock; a comparison without a falling t8b edge since the previous one must read wide | at most 0 | 0 |  | met on the schematic |
+| combiner | combiner | combiner output from eight ideal-spaced taps | at least 399, at most 401 | 400 | MHz | met on the schematic |
+| combiner | combiner | worst of the four output periods against 2.5 ns, taps equally spaced | at most 20 | 3.89 | ps | met on the schematic |
+| combiner | combiner | output duty cycle | at least 40, at most 60 | 48.836 | % | met on the schematic |
+| combiner | combiner | combiner and driver power on vdda | at most 200 | 83.68 | uW | met on the schematic |
+| ctrl_cosim | controller pins | run rises this long after the reference rising edge, well inside its 5 ns high phase | at most 4 | 1.0511 | ns | met on the schematic |
+| ctrl_cosim | controller pins | pfd_en rises this long after the reference falling edge | at most 4 | 1.0358 | ns | met on the schematic |
+| ctrl_cosim | controller pins | sleep clears run, pump_en, pfd_en and clk_ready without a clock | at most 2 | 1.0209 | ns | met on the schematic |
+| ctrl_cosim | controller pins | preset stays low at a wake after a completed preset | at most 0 | 0 |  | met on the schematic |
+| ctrl_cosim | controller pins | preset lasts four reference cycles | at least 39, at most 41 | 40.025 | ns | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, refin | at most 0.1 | -0.0047034 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, vcdl, the line and its tap buffers | at most 0.7 | 0.00038531 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, pfd with its flip-flops | at most 0.1 | 0.00051408 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lockwin with its flip-flops | at most 0.1 | 0.0010951 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, cp | at most 0.1 | 4.4918e-05 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, lf, the filter and its preset switch | at most 0.05 | 9.2302e-06 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, combiner and its driver | at most 0.1 | 0.00048055 | uA | met on the schematic |
+| sleep | every block in sleep | supply current in sleep with the reference running, all analog blocks together, half the power-down limit | at most 1 | -0.0021742 | uA | met on the schematic |

@@ -1,6 +1,6 @@
 # Long loop runs
 
-These runs of the whole loop are too long for CI, so each is a make target (`make -k long` runs them all). A target exits non-zero when a row of its run is missed, and its log is build/long/NAME.log. Every run simulates the extracted vcdl with the schematics of the other blocks and the controller RTL through d_cosim. The runs below were made on the clamped line, the pump with its up floor, the lock window's dead-line flag and the controller's re-arm (commit 541fd80 and the same circuits on fcb21f3), one core each.
+These runs of the whole loop are too long for CI, so each is a make target (`make -k long` runs them all). A target exits non-zero when a row of its run is missed, and its log is build/long/NAME.log. Every run simulates the extracted vcdl with the schematics of the other blocks and the controller RTL through d_cosim. The recovery runs below were made on the clamped line, the pump with its up floor, the lock window's dead-line flag and the controller's re-arm (commit 541fd80 and the same circuits on fcb21f3), one core each, before the detector's outputs and the pump's sizes changed on 583094f. They have not been repeated since.
 
 ## Recovery without por_n
 
@@ -30,9 +30,16 @@ Output of `make model-long` (transistor figures from the logs above, model figur
 
 Every run has the same outcome in both (relock, no early rise). long-harmonic misses the 20 % agreement, so the target exits non-zero and the miss is listed in signoff/pending (model_long_agreement). Cause, read from the edges of both runs: the model wakes at 0.585 V (the transistors at 0.567 V) and lifts vctrl at up to 11 mV/ns past its line floor of 0.791 V, so its first t8 edges after the revival left t0 18.3 and 15.8 ns earlier, while vctrl was near the floor. Three reference cycles later vctrl is at 1.16 V and the next t8 edge follows its own cycle's t0 edge by 4.2 ns: the detector has slipped to the t8 edge of the same cycle, so up leads at every comparison and vctrl runs to 1.95 V until the controller re-arms the detector after 32 wide samples, 390 ns after the wake; the model then locks and clk_ready rises at 643 ns. On transistors the line's t8 first fell at 109 ns with vctrl at 0.756 V, under the floor that the static line bench reads, and the first rising t8 edge (128.0 ns) came 9 ns after its t0 edge, so the detector paired correctly, vctrl overshot to 0.957 V and came back. The model is the slower side by one re-arm, and the slip it shows is one the re-arm covers; its line below the static floor is the part that differs.
 
-## Crossing
+## Crossings at low supply
 
-`make long-crossing` runs the loop bench at ff, 1.62 V and 85 C with the passives low. The loop locked 402.8 ns after por_n and relocked 143.6 ns after wake, at 399.85 MHz with vctrl at 0.828 V (0.142 V of headroom). The static phase error was 24.7 ps with a mean of -24.2 ps, so the systematic part at low supply still misses the 20 ps aim of the next version. Active power was 0.69 mW, the sleep current 0.069 uA with the reference running, and the vctrl step at sleep entry -9.0 mV, where it was -28.1 mV before the vssa shield between vctrl and en. The run took 28 CPU minutes.
+`make long-crossing` runs the loop bench at ff, 1.62 V and 85 C with the passives low, and `make long-slow-hot` at ss, 1.62 V and 85 C with the passives high. Both were run on commit 583094f, one core each.
+
+| Run | Corner | Cold lock | Relock | Static phase error (mean) | vctrl at lock (headroom) | Active power | Sleep current, reference running | vctrl step at sleep entry | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| long-crossing | ff, 1.62 V, 85 C | 362.9 ns | 143.6 ns | 5.3 ps (+5.0 ps) | 0.828 V (0.142 V) | 0.69 mW | 0.069 uA | -9.4 mV | 13 min |
+| long-slow-hot | ss, 1.62 V, 85 C | 532.9 ns | 143.7 ns | 26.1 ps (+25.4 ps) | 0.913 V (0.057 V) | 0.66 mW | 0.0091 uA | -5.7 mV | 21 min |
+
+Both lock at 399.9 and 399.8 MHz. Before the detector's outputs and the pump's sizes changed, long-crossing had given 24.7 ps (mean -24.2 ps, the run this page recorded earlier), and long-slow-hot on ee323bd gave 50.8 ps (mean -49.1 ps), over the specification's 40 ps. The change is described in doc/notes/pump-offset-low-supply-hot.md, and the core loop at every crossing of supply and temperature is in doc/crossings-loop.md.
 
 ## Runs not repeated
 

@@ -62,48 +62,49 @@ A deck that prints an error, falls back to a transient operating point, exits no
 
 ## Results
 
-`signoff sim signoff/lipclk.toml model --corner C` with the extracted vcdl and the schematics of the other blocks:
+`signoff sim signoff/lipclk.toml model --corner C` on commit 583094f, with the extracted vcdl and the schematics of the other blocks:
 
 | Item | tt | slow | fast |
 |---|---|---|---|
-| Line table | 10 points, 0.789 to 1.8 V | 10 points, 0.850 to 1.62 V | 10 points, 0.766 to 1.98 V |
-| Line delay at VDD | 3.872 ns | 5.933 ns | 2.924 ns |
-| Lock point, 10 ns of delay | 0.8714 V | 0.9474 V | 0.8449 V |
-| Line gain over the lock segment | 49.5 ns/V | 33.5 ns/V | 51.2 ns/V |
-| vctrl_floor_v | 0.789 V | 0.850 V | 0.766 V |
-| Pump current at lock, up and dn | 29.24 and 29.24 uA | 19.67 and 19.74 uA | 31.05 and 31.05 uA |
-| offset_ps | +5.15 ps | -8.23 ps | +6.69 ps |
-| reset_pulse_ps | 142.3 ps | 176.6 ps | 118.3 ps |
-| Lock window, lead and lag | 140.6 and 184.4 ps | 184.4 and 253.1 ps | 128.1 and 159.4 ps |
-| c_vctrl_pf, running (in sleep) | 3.129 pF (3.053) | 3.468 pF (3.334) | 2.853 pF (2.801) |
-| step_sleep_mv, step_wake_mv | -26.54, +26.39 mV | -16.47, +16.36 mV | -34.49, +34.74 mV |
-| Wake step 5 ns after the restart | +22.97 mV | +14.27 mV | +30.13 mV |
-| leak_pa over the table | -0.037 to +0.013 pA | -0.0018 to +0.0005 pA | +32.1 pA at the floor to +8.6 pA at 1.85 V, -5.2 pA at VDD |
-| Preset current at 0 V | 474 uA | 256 uA | 705 uA |
-| CPU time of the bench (user and system, /usr/bin/time, two runs) | 69 and 72 s | 67 and 70 s | 75 and 77 s |
+| Line table | 10 points, 0.816 to 1.8 V | 11 points, 0.863 to 1.62 V | 10 points, 0.791 to 1.98 V |
+| Line delay at VDD | 3.867 ns | 5.745 ns | 2.992 ns |
+| Lock point, 10 ns of delay | 0.8786 V | 0.9489 V | 0.8513 V |
+| Line gain over the lock segment | 44.8 ns/V | 32.1 ns/V | 44.5 ns/V |
+| vctrl_floor_v | 0.816 V | 0.863 V | 0.791 V |
+| Pump current at lock, up and dn | 31.07 and 30.87 uA | 23.49 and 23.87 uA | 33.36 and 32.07 uA |
+| Up floor and its delay | 0.72 uA, 15.2 ns | 0.76 uA, 22.6 ns | 0.30 uA, 14.1 ns |
+| offset_ps | -8.75 ps | -10.04 ps | +2.85 ps |
+| reset_pulse_ps | 134.7 ps | 163.4 ps | 114.8 ps |
+| Lock window, lead and lag | 146.9 and 140.6 ps | 196.9 and 184.4 ps | 128.1 and 121.9 ps |
+| c_vctrl_pf, running (in sleep) | 3.287 pF (3.139) | 3.538 pF (3.418) | 3.076 pF (2.886) |
+| step_sleep_mv, step_wake_mv | -7.47, +7.51 mV | -1.50, +1.39 mV | -12.95, +13.46 mV |
+| Wake step 5 ns after the restart | +3.40 mV | -0.51 mV | +6.90 mV |
+| leak_pa over the table | -0.052 to +0.067 pA | -0.0018 to +0.0021 pA | +82.4 pA at the floor to -5.6 pA at VDD |
+| Preset current at 0 V | 506 uA | 277 uA | 751 uA |
+| CPU time of the bench (user and system, /usr/bin/time, with other runs sharing the machine) | 165 s | 222 s | 205 s |
 
-At fast the net leakage turns negative at VDD, because the preset switch has no voltage across it there while the pump's down side still leaks, so a held vctrl drifts up to just under VDD and stops. At tt and slow it turns negative above about 1.1 V, at femtoamperes.
+At fast the net leakage turns negative at VDD, because the preset switch has no voltage across it there while the pump's down side still leaks, so a held vctrl drifts up to just under VDD and stops. At tt and slow it changes sign in the table at femtoamperes.
 
 ## Against the block benches
 
-The same corners with the block benches (`signoff sim signoff/lipclk.toml BENCH --corner C`, run beside the extraction) and the loop figures of the README. A bench that reads a figure at its own lock point is quoted there.
+The same corners with the block benches (`signoff sim signoff/lipclk.toml BENCH --corner C` on commit 583094f) and the loop figures of the README. A bench that reads a figure at its own lock point is quoted there.
 
 | Figure | Model decks, tt | Block bench, tt | slow | slow | fast | fast |
 |---|---|---|---|---|---|---|
-| Line delay at VDD | 3.872 ns | 3.888 ns (vcdl) | 5.933 ns | 5.944 ns | 2.924 ns | 2.947 ns |
-| Lock point | 0.8714 V | 0.8713 V (vcdl), 0.8742 V (cp) | 0.9474 V | 0.9486 V (cp) | 0.8449 V | 0.8453 V (cp) |
-| Line gain | 49.5 ns/V | 50.0 ns/V (vcdl, +-15 mV) | 33.5 ns/V | 36.0 ns/V | 51.2 ns/V | 53.6 ns/V |
-| Floor | 0.789 V at d8b | 0.773 V at t0 (vcdl) | 0.850 V | about 0.794 V | 0.766 V | about 0.757 V |
-| Pump current at lock | 29.24 uA | 29.93 uA at 0.8742 V (cp) | 19.70 uA | 19.71 uA | 31.05 uA | 31.02 uA |
-| Up and down mismatch at lock | -0.01% | 0.34% (cp) | -0.32% | -0.30% (worst of three) | +0.01% | +0.37% (worst of three) |
-| Equal-edge offset at lock | +5.15 ps | +1.0 ps (cp) | -8.23 ps | -2.47 ps | +6.69 ps | -0.16 ps |
-| Reset pulse | 142.3 ps | 150.5 ps (pfd) | 176.6 ps | 193.0 ps | 118.3 ps | 123.4 ps |
-| Lock window, lead | 140.6 ps | 146.5 ps (lockwin) | 184.4 ps | 188.7 ps | 128.1 ps | 125.4 ps |
-| Lock window, lag | 184.4 ps | 186.3 ps (lockwin) | 253.1 ps | 254.3 ps | 159.4 ps | 155.9 ps |
-| Sleep leakage | -0.037 to +0.013 pA | -0.0004 to +0.030 pA (cp) | fA | -0.005 to +24.0 pA | 8.6 to 32.1 pA | 17.5 to 41.9 pA |
-| vctrl step at sleep, and its return | -26.54, +22.97 mV at 5 ns | -26.5, +21.9 mV (loop) | -16.47, +14.27 mV | -16.6, +13.6 mV | -34.49, +30.13 mV | -34.4, +29.2 mV |
+| Line delay at VDD | 3.867 ns | 3.855 ns (vcdl) | 5.745 ns | 5.733 ns | 2.992 ns | 2.985 ns |
+| Lock point | 0.8786 V | 0.8778 V (vcdl), 0.8789 V (cp) | 0.9489 V | 0.9475 V (vcdl), 0.9486 V (cp) | 0.8513 V | 0.8507 V (vcdl), 0.8561 V (cp) |
+| Line gain | 44.8 ns/V | 45.2 ns/V (vcdl, +-15 mV) | 32.1 ns/V | 34.5 ns/V | 44.5 ns/V | 47.5 ns/V |
+| Floor | 0.816 V at d8b | 0.812 V (vcdl) | 0.863 V | 0.860 V | 0.791 V | 0.785 V |
+| Pump current at lock | 30.97 uA | 31.30 uA (cp) | 23.68 uA | 23.81 uA | 32.72 uA | 33.52 uA |
+| Up and down mismatch | +0.66% at lock | +2.57% (cp, worst of three) | -1.58% | -0.53% | +3.95% | +5.27% |
+| Equal-edge offset at lock | -8.75 ps | -1.67 ps (cp) | -10.04 ps | +4.75 ps | +2.85 ps | +1.41 ps |
+| Reset pulse | 134.7 ps | 144.8 ps (pfd) | 163.4 ps | 183.8 ps | 114.8 ps | 121.6 ps |
+| Lock window, lead | 146.9 ps | 151.2 ps (lockwin) | 196.9 ps | 202.7 ps | 128.1 ps | 130.1 ps |
+| Lock window, lag | 140.6 ps | 144.1 ps (lockwin) | 184.4 ps | 188.7 ps | 121.9 ps | 125.4 ps |
+| Sleep leakage | -0.052 to +0.067 pA | +0.031 to +0.132 pA (leak) | -0.0018 to +0.0021 pA | no operating point (leak) | -5.6 to +82.4 pA | +45.2 to +112.7 pA |
+| vctrl step at sleep, and its return | -7.47, +3.40 mV at 5 ns | -7.8, +3.2 mV (loop) | -1.50, -0.51 mV | -1.8, -1.0 mV | -12.95, +6.90 mV | -13.5, +6.0 mV |
 
-The vcdl bench's floors at slow and fast are its lock point less its printed margin. The line delays agree within 25 ps, the lock points within 3 mV and the line gain within 7% (the two take the slope over different spans), and the pump currents within 2% (the cp bench averages a transient, the model takes a DC sweep). The offset and the reset pulse differ mainly by the wire load on the pump's switch inputs, which the cp and pfd benches leave out (notes/pump-offset-wire-load.md). The cp bench's 24 pA at slow is its middle point (0.735 V), where the model's pump deck reads 0.8 fA with its operating point settled (notes/model-leakage-runs.md). The leakage ranges cover different vctrl: the cp bench reads 0.5 V, mid-window and VDD - 0.65 V, the model the floor to VDD.
+The line delays agree within 12 ps, the lock points within 1.5 mV of the vcdl bench and the line gain within 7% (the two take the slope over different spans), and the pump currents within 3% (the cp bench averages a transient, the model takes a DC sweep). The offset and the reset pulse differ mainly by the loads that lipclk_core puts on the detector's inputs (lockwin's gates and 8 fF on d0b and d8b) and on the switch inputs (4 fF), which the model's detector deck carries and the cp and pfd benches leave out (notes/pump-offset-wire-load.md, notes/pump-offset-low-supply-hot.md). The loop's static phase error follows the loaded offset (a mean of +10.3, +11.3 and -2.6 ps at tt, slow and fast on the loop bench, d8b late when positive, against -8.75, -10.04 and +2.85 ps here). The leakage ranges cover different vctrl: the leak bench reads 0.5 V, mid-window and VDD - 0.65 V, the model the floor to VDD.
 
 ## Limits
 
