@@ -35,7 +35,8 @@ LOOP_CROSSINGS = {
     "typical_hot": ("tt, 1.8 V, 85 C", 0.848),
 }
 LOOP_END = "400n"
-LOOP_FIGURES = ["phase_error_ps", "phase_error_mean_ps", "vctrl_lock_v", "fout_mhz"]
+LOOP_FIGURES = ["phase_error_mean_ps", "vctrl_lock_v", "fout_mhz"]
+LOOP_ROW = "static phase error of the core loop started near lock, nominal devices"
 BENCHES = {
     "idle": "refin and vcdl",
     "vcdl": "vcdl",
@@ -81,18 +82,30 @@ def read_figures(path, names):
     return found
 
 
+def table_row(path, about):
+    """Worst value and status of the row of signoff's table.md whose text is about."""
+    with open(path) as handle:
+        for line in handle.read().splitlines()[2:]:
+            cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+            if cells and cells[0] == about:
+                return float(cells[2]), cells[7]
+    raise ValueError(f"{path}: no row {about!r}")
+
+
 def run_loop(corner):
     """The period deck with nominal devices at one crossing, in a folder of its own."""
     _, start = LOOP_CROSSINGS[corner]
     command = ["signoff", "sim", CONFIG, "period", "--corner", corner, "--samples", "0",
                "--at", f"vctrl0={start}", "--at", f"tend={LOOP_END}", "-D", f"case=loop-{corner}"]
-    done = subprocess.run(command, capture_output=True, text=True)
-    folder = os.path.join("build", "signoff", f"lipclk-sweeps-loop-{corner}.sim.period", "spec", "period")
-    logs = glob.glob(os.path.join(folder, "*", "post.log"))
+    subprocess.run(command, capture_output=True, text=True)
+    spec = os.path.join("build", "signoff", f"lipclk-sweeps-loop-{corner}.sim.period", "spec")
+    logs = glob.glob(os.path.join(spec, "period", "*", "post.log"))
     try:
-        if done.returncode != 0 or len(logs) != 1:
-            raise ValueError(f"exit {done.returncode}, {len(logs)} post logs")
-        return corner, read_figures(logs[0], LOOP_FIGURES)
+        if len(logs) != 1:
+            raise ValueError(f"{len(logs)} post logs")
+        result = read_figures(logs[0], LOOP_FIGURES)
+        result["phase_error_ps"], result["status"] = table_row(os.path.join(spec, "table.md"), LOOP_ROW)
+        return corner, result
     except (OSError, ValueError) as error:
         return corner, str(error)
 
@@ -111,8 +124,9 @@ def loop_table(args, commit):
         "with `signoff sim benches/sweeps.toml period --corner CROSSING --samples 0 --at vctrl0=V "
         f"--at tend={LOOP_END}`. vctrl starts near the crossing's lock point, and the figures are read over "
         "the last eight reference periods before the end, as the period bench reads them. The static phase "
-        "error is the largest magnitude in that window against the specification's 40 ps, and its mean is "
-        f"positive when d8b comes late. These runs were made on commit {commit}.",
+        "error is the largest magnitude in that window, judged by signoff against the specification's 40 ps "
+        "in the row core_loop_phase_error of benches/sweeps.toml, and its mean is positive when d8b comes "
+        f"late. These runs were made on commit {commit}.",
         "",
         "| Crossing | Conditions | Static phase error | Mean | vctrl | Output frequency | Status |",
         "|---|---|---|---|---|---|---|",
@@ -124,9 +138,8 @@ def loop_table(args, commit):
             failed += 1
             lines.append(f"| {corner} | {about} | | | | | run failed: {result} |")
             continue
-        status = "met" if result["phase_error_ps"] <= 40 else "missed"
         lines.append(f"| {corner} | {about} | {result['phase_error_ps']:.1f} ps | {result['phase_error_mean_ps']:+.1f} ps "
-                     f"| {result['vctrl_lock_v']:.3f} V | {result['fout_mhz']:.2f} MHz | {status} |")
+                     f"| {result['vctrl_lock_v']:.3f} V | {result['fout_mhz']:.2f} MHz | {result['status']} |")
     lines.append("")
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines))
